@@ -1,0 +1,41 @@
+# LAMPS build and test entry points
+
+PYTHON_BASE ?= python3.11
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+SIZED := circuits/ueno_vref/sized.toml
+
+.PHONY: venv netlist layout views test pytest signoff pending clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir '.[test]'
+	touch $@
+
+netlist: venv
+	$(RUN) -m lamps netlist circuits/ueno_vref/stack.sp.j2 $(SIZED) build/views/ueno_vref_stack.spice
+
+layout: venv
+	$(RUN) -m lamps layout ueno_vref_stack $(SIZED) build/gds/ueno_vref_stack.gds
+
+# Copy the built netlists over the committed views after a change of sizes
+views: netlist
+	cp build/views/ueno_vref_stack.spice views/
+
+pytest: venv
+	$(RUN) -m pytest -q
+
+signoff: netlist layout
+	signoff run signoff/ueno_vref.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | grep .
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+"""The lamps command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import netlist, sized
+from .layout import stack
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lamps")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    render = commands.add_parser("netlist", help="render a netlist template from a sized design")
+    render.add_argument("template")
+    render.add_argument("sized")
+    render.add_argument("output")
+
+    layout = commands.add_parser("layout", help="draw a cell from a sized design")
+    layout.add_argument("cell", choices=[stack.NAME])
+    layout.add_argument("sized")
+    layout.add_argument("output")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "netlist":
+            text = netlist.render(args.template, args.sized)
+            Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.output).write_text(text)
+        elif args.command == "layout":
+            devices = sized.load(args.sized, stack.DEVICES)
+            Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+            stack.write(devices, args.output)
+    except (sized.SizedError, ValueError, KeyError) as error:
+        print(f"lamps: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

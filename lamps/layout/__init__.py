@@ -1,0 +1,1 @@
+"""klayout.db generators for SKY130 analog cells."""

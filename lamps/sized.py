@@ -1,0 +1,66 @@
+"""Reading a sized design: one entry per device, with the ties expanded."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .layout.mos import SizeError, check_size
+
+KEYS = {"model", "w", "l", "units", "fingers"}
+
+
+class SizedError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    units: int
+    fingers: int = 1
+
+
+def load(path, required=()):
+    """Read sized.toml into a dict of Device, refusing anything not drawable."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizedError(f"{path}: no such sized design")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizedError(f"{path}: not valid TOML ({error})") from None
+    if not data:
+        raise SizedError(f"{path}: holds no device")
+    devices = {}
+    for name, entry in data.items():
+        if not isinstance(entry, dict):
+            raise SizedError(f"{path}: {name} is not a device table")
+        unknown = set(entry) - KEYS
+        if unknown:
+            raise SizedError(f"{path}: {name} has unknown keys {', '.join(sorted(unknown))}")
+        missing = {"model", "w", "l", "units"} - set(entry)
+        if missing:
+            raise SizedError(f"{path}: {name} lacks {', '.join(sorted(missing))}")
+        for key in ("w", "l"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise SizedError(f"{path}: {name}.{key} = {entry[key]!r} is not a length in um")
+        for key in ("units", "fingers"):
+            value = entry.get(key, 1)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise SizedError(f"{path}: {name}.{key} = {value!r} is not a count of at least 1")
+        model = entry["model"]
+        if not isinstance(model, str):
+            raise SizedError(f"{path}: {name}.model = {model!r} is not a model name")
+        device = Device(name, model, float(entry["w"]), float(entry["l"]), entry["units"], entry.get("fingers", 1))
+        try:
+            check_size(device.model, device.w, device.l, device.fingers)
+        except SizeError as error:
+            raise SizedError(f"{path}: {name}: {error}") from None
+        devices[name] = device
+    absent = [name for name in required if name not in devices]
+    if absent:
+        raise SizedError(f"{path}: no entry for {', '.join(absent)}")
+    return devices
