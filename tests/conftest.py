@@ -1,0 +1,22 @@
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SIZED = ROOT / "circuits" / "ueno_vref" / "sized.toml"
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def cases():
+    return CASES
+
+
+@pytest.fixture
+def sized_path():
+    return SIZED

@@ -1,0 +1,49 @@
+import subprocess
+import sys
+
+import pytest
+
+from lamps import sized
+from lamps.layout import stack
+
+
+def test_design_loads_with_every_stack_device(sized_path):
+    devices = sized.load(sized_path, stack.DEVICES)
+    assert set(stack.DEVICES) <= set(devices)
+    for name in ("Mn3", "Mn4", "Mn5", "Mn6"):
+        assert devices[name].units % 2 == 0
+        assert devices[name].w >= 1.0
+
+
+@pytest.mark.parametrize(
+    "case, words",
+    [
+        ("sized_garbled.toml", "not valid TOML"),
+        ("sized_narrow.toml", "below the model bins"),
+        ("sized_long.toml", "outside the model bins"),
+        ("sized_no_units.toml", "lacks units"),
+        ("sized_bad_count.toml", "not a count"),
+        ("sized_unknown_key.toml", "unknown keys width"),
+        ("sized_nokit.toml", "unknown model"),
+    ],
+)
+def test_bad_designs_fail_clearly(cases, case, words):
+    with pytest.raises(sized.SizedError, match=words):
+        sized.load(cases / case)
+
+
+def test_missing_file_and_missing_device_fail(cases, tmp_path):
+    with pytest.raises(sized.SizedError, match="no such sized design"):
+        sized.load(tmp_path / "absent.toml")
+    with pytest.raises(sized.SizedError, match="no entry for Mn3"):
+        sized.load(cases / "sized_only_mn7.toml", ["Mn3", "Mn7"])
+
+
+def test_command_line_refuses_a_garbled_design(root, cases, tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "lamps", "layout", "ueno_vref_stack", str(cases / "sized_garbled.toml"), str(tmp_path / "x.gds")],
+        cwd=root, capture_output=True, text=True,
+    )
+    assert result.returncode == 2
+    assert "not valid TOML" in result.stderr
+    assert not (tmp_path / "x.gds").exists()

@@ -1,0 +1,34 @@
+# LAMPS
+
+LAMPS (Layout-Aware Metaheuristic Parameter Sizer) sizes micropower bias blocks on the SKY130 process and carries the chosen design through layout, extraction and sign-off. Its first block is `ueno_vref`, a Ueno-type all-MOS subthreshold voltage reference after "Metaheuristic algorithms for the design and optimisation of voltage reference sources" (Fattore, 2014), Section 2.4. The second is the cascoded unit cell of a 6-bit current-steering DAC, `dac6`.
+
+The first cell built is `ueno_vref_stack`, the stack Mn3 to Mn7 that forms VREF. Its netlist and its layout are both generated from `circuits/ueno_vref/sized.toml`.
+
+## Set-up and tests
+
+The project runs on a machine with Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which judges every layout, netlist and bench. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+The test command is
+
+    make test
+
+It makes the virtual environment, runs pytest, builds the netlist and the layout from source, prints `signoff/pending` and runs `signoff run signoff/ueno_vref.toml` whole. The sizing job, `make size`, does not exist yet.
+
+| Target | Does |
+|---|---|
+| `make venv` | virtual environment in `.venv` from `pyproject.toml` |
+| `make netlist` | `build/views/ueno_vref_stack.spice` from the template and `sized.toml` |
+| `make layout` | `build/gds/ueno_vref_stack.gds` |
+| `make views` | copies the built netlist over the committed view in `views/` |
+| `make test` | pytest, the builds, `signoff/pending` and the sign-off run |
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| `lamps/` | the package: `layout` (device, row, ring and stack generators), `netlist`, `sized` |
+| `circuits/ueno_vref/` | the sized design and the netlist template of the stack |
+| `views/` | committed netlist views, generated |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `tests/` | pytest; `cases/` holds our own inputs and `faults/` the patches of planted faults |
+| `doc/` | the design notes of the reference and the table of design-review findings |
