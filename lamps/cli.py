@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import jinja2
+
 from . import netlist, sized
 from .layout import stack
 
@@ -32,7 +34,7 @@ def main(argv=None):
             devices = sized.load(args.sized, stack.DEVICES)
             Path(args.output).parent.mkdir(parents=True, exist_ok=True)
             stack.write(devices, args.output)
-    except (sized.SizedError, ValueError, KeyError) as error:
+    except (sized.SizedError, ValueError, KeyError, jinja2.TemplateError) as error:
         print(f"lamps: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,106 @@
+Design review findings
+======================
+
+The plan of the reference was checked for failing cases before any design work. The ten findings
+below were each answered by a change of the plan. The last column names the test or run that now
+covers the finding, or says that the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the amplifier inputs on the mirror drains, its tail sits near 0.5 V at 1.4 V and -40 C, and
+       Mn11 drops out, so the line row fails at its 1.4 V end.
+     - high
+     - The amplifier senses ``g1`` and ``d2``, and the pair runs wide at low current density. The
+       headroom conditions on Vsd1, Vds11 and Vds12 hold at 1.4 V.
+     - Not built yet (bench ``region``).
+   * - R2
+     - A capacitor from ``pgate`` to ground alone needs about 1.1 nF for 45 degrees of phase margin.
+     - high
+     - Miller capacitor Cc from ``pgate`` to the drain of Mp2, with a triode nulling resistor where
+       needed.
+     - Not built yet (bench ``stability``).
+   * - R3
+     - A series count applied through ``alterparam`` either scores an old netlist or needs a fresh
+       model load for each candidate.
+     - high
+     - Series counts are constants of the topology. Only lengths, widths and parallel counts vary.
+     - Not built yet (design space and fitness tests).
+   * - R4
+     - ``m=k`` without ``mult=k`` gives k parallel units the mismatch of one.
+     - medium
+     - Every kit instance with ``m=k`` also carries ``mult=k``.
+     - ``tests/test_netlist.py`` checks m and mult on every instance of the stack netlist. The
+       Monte Carlo test of a 4-unit device is not built yet.
+   * - R5
+     - Single-unit devices cannot share a centroid, and KP = 4 gives nine units for two rows.
+     - medium
+     - Every device of a matched group has an even number of units, placed point-symmetric.
+     - The stack row refuses an odd count beside its centre and is point-symmetric
+       (``tests/test_stack.py``). The PMOS array and the own centroid check are not built yet.
+   * - R6
+     - Scores of zero or infinity make the geometric mean of the study and the surrogate's weights
+       useless.
+     - medium
+     - TC and RL enter as ratios to their targets, and failures get a finite score graded by stage.
+     - Not built yet (fitness, study and surrogate tests).
+   * - R7
+     - The fitness sweeps the supply at 27 C only, while the line row holds at -40, 27 and 125 C.
+     - medium
+     - Every corner session sweeps the supply at all three temperatures.
+     - Not built yet (fitness tests and the line row).
+   * - R8
+     - Halving the tied Wv leaves the PTAT ratio unchanged, so the fault mn4_w_halved would not move TC.
+     - high
+     - ``sized.toml`` has one entry per device, and the patch halves W of Mn4 alone. The row generator
+       accepts one device of another width.
+     - ``tests/test_array.py`` and ``tests/test_stack.py`` draw a row with Mn4 at half width. The fault
+       entry waits for the ``tc`` bench and stays in ``signoff/pending``.
+   * - R9
+     - With the start-up removed, the settling measure finds nothing and voids the run, so the DC
+       figure of the same bench is never judged.
+     - medium
+     - The DC sweep has its own bench ``dcstart``, and ``startup`` always prints a finite time.
+     - Not built yet (fault startup_removed).
+   * - R10
+     - 600 simulations give a GA of four sub-populations less than two generations.
+     - medium
+     - A population of 100 and 1000 simulations a run, with a resumable study outside CI.
+     - Not built yet (the study).
+
+Cases from a second reading
+---------------------------
+
+Two further cases came from a second reading of the plan and the specification. Both hold for the
+plan as written. They were found by reasoning, and neither has been simulated, because the parts
+that they concern are not built yet. Each is a listed miss in ``signoff/pending`` until its bench
+shows it met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 28 26
+
+   * - Case
+     - Failing case
+     - Rule
+     - Covered by
+   * - S1
+     - With the amplifier on the cascode sources, 3 mV of offset in Mn8, Mn9 or the pair must be
+       absorbed at the drain of Mp2, which at 1.4 V puts Mp2 into triode. VREF then moves by about
+       1.3 mV over the supply range, some 3600 ppm/V, while every row runs without mismatch.
+     - Mp2 stays saturated at 1.4 V with the offset of the mismatch samples, and the line bench runs
+       on those samples.
+     - Not built yet (``lamps:misses:review_offset_line``).
+   * - S2
+     - Start-up is tested only at 1.8 V. At 1.4 V, ss and -40 C the pull-up Ms1 is about five times
+       weaker, and ``dcstart`` checks only the last point of its sweep.
+     - ``startup`` and ``dcstart`` run with final supplies of 1.4 and 2.0 V as well, at every corner
+       and temperature, and ``dcstart`` judges every point above 1.4 V.
+     - Not built yet (``lamps:misses:review_startup_low_supply``).
