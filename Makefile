@@ -33,7 +33,7 @@ signoff: netlist layout
 
 pending:
 	@echo "signoff/pending:"
-	@grep -v '^#' signoff/pending | grep .
+	@awk '!/^#/ && NF' signoff/pending
 
 test: pytest signoff pending
 

@@ -84,7 +84,8 @@ Gates are joined to met2 tracks above the row and sources and drains to tracks b
 that appear on both sides are joined by met1 bars at the left end, and both VSS tracks drop onto
 the ring. The dummies have gate, source and drain on VSS. The layout and the netlist
 ``views/ueno_vref_stack.spice`` are both generated from ``sized.toml``, by ``make layout`` and
-``make netlist``.
+``make netlist``. At commit 09ae985, ``signoff run signoff/ueno_vref.toml`` passed drc, lvs
+and pex on the cell and gave ``ueno_vref_stack.area_um2`` = 3706.2 um2.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +141,7 @@ temperature, because the self-biased source that sets it in the reference is not
 the full reference has not been simulated. The deck runs an operating point at 27 C and a DC sweep
 of temperature from -40 to 125 C in 5 C steps. TC follows the box method with the mean of VREF
 over the sweep in the denominator. The figures below were printed by ngspice 45 when the deck was
-run from the repository root.
+run from the repository root at commit 09ae985.
 
 .. code-block:: sh
 

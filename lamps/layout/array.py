@@ -1,6 +1,6 @@
 """A row of units in a given order, with a dummy at each end and straps to net tracks."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -8,9 +8,10 @@ from .mos import draw_mos, snap
 from .tech import RULES, um
 
 DUMMY = "dummy"
-TRACK_WIDTH = 0.32
+PAD = RULES["via"] + 2 * RULES["met_enclose_via"]
+TRACK_WIDTH = PAD
 TRACK_PITCH = 0.60
-PAD = 0.32
+STUB = 0.23
 
 
 @dataclass
@@ -84,16 +85,10 @@ def draw_row(canvas, specs, order, dummy, gap=None):
 
 
 def via_stack(canvas, x, y):
-    """A via1 with its met1 and met2 pads, centred on x and y."""
+    """A via1 with its met1 pad, centred on x and y; the met2 track covers it from above."""
     half = RULES["via"] / 2
     canvas.rect("via", x - half, y - half, x + half, y + half)
     canvas.rect("met1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-
-@dataclass
-class Tracks:
-    y: dict = field(default_factory=dict)
-    spans: dict = field(default_factory=dict)
 
 
 def strap(canvas, row, nets, tie, track_order=None):
@@ -131,7 +126,7 @@ def strap(canvas, row, nets, tie, track_order=None):
         # gate stub up
         x = snap(place.x + unit.gate_x)
         y = top_y[terminals["G"]]
-        canvas.rect("met1", x - 0.115, unit.gate_top - 0.23, x + 0.115, y)
+        canvas.rect("met1", x - STUB / 2, unit.gate_top - STUB, x + STUB / 2, y)
         via_stack(canvas, x, y)
         pads.setdefault(("top", terminals["G"]), []).append(x)
 
@@ -140,7 +135,7 @@ def strap(canvas, row, nets, tie, track_order=None):
             x = snap(place.x + column.x)
             net = terminals[column.terminal]
             y = bottom_y[net]
-            canvas.rect("met1", x - 0.115, y, x + 0.115, column.top)
+            canvas.rect("met1", x - STUB / 2, y, x + STUB / 2, column.top)
             via_stack(canvas, x, y)
             pads.setdefault(("bottom", net), []).append(x)
 

@@ -38,10 +38,11 @@ def draw_ring(canvas, left, bottom, right, top, kind="ptap"):
 
     # contacts along each side, clear of the corners
     half = RULES["contact"] / 2
+    edge = RULES["tap_enclose_licon"]
     for layer, pitch in (("licon", RULES["licon_pitch"]), ("mcon", RULES["mcon_pitch"])):
         for y in (snap(bottom - w / 2), snap(top + w / 2)):
-            x = outer[0] + 0.12 + half
-            while x + half <= outer[2] - 0.12 + 1e-9:
+            x = outer[0] + edge + half
+            while x + half <= outer[2] - edge + 1e-9:
                 canvas.rect(layer, x - half, y - half, x + half, y + half)
                 x = snap(x + pitch)
         for x in (snap(left - w / 2), snap(right + w / 2)):

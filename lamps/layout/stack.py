@@ -1,6 +1,6 @@
 """The ueno_vref stack cell: Mn3 to Mn7 interdigitated in one row inside a p-tap ring."""
 
-from .array import DUMMY, PAD, TRACK_WIDTH, Spec, draw_row, strap, via_stack
+from .array import PAD, TRACK_WIDTH, Spec, draw_row, strap, via_stack
 from .mos import snap
 from .ring import WIDTH, draw_ring
 from .tech import Canvas, new_layout

@@ -25,15 +25,11 @@ LAYERS = {
     "met2_pin": (69, 16),
 }
 
-# Rules in um, each with a small margin over the kit's value where space allows
+# Rules in um, at or a little above the kit's values
 RULES = {
-    "diff_width": 0.15,
     "diff_space": 0.27,
-    "poly_width": 0.15,
-    "poly_space": 0.21,
     "poly_endcap": 0.13,
     "contact": 0.17,
-    "licon_space": 0.17,
     "licon_pitch": 0.34,
     "licon_to_gate": 0.06,
     "diff_enclose_licon": 0.06,
@@ -41,20 +37,13 @@ RULES = {
     "poly_licon_to_diff": 0.19,
     "npc_enclose_licon": 0.10,
     "tap_enclose_licon": 0.12,
-    "li_width": 0.17,
-    "li_space": 0.17,
     "li_enclose_licon": 0.08,
-    "li_min_area": 0.0561,
     "mcon_pitch": 0.36,
     "met1_enclose_mcon": 0.03,
     "met1_enclose_mcon_end": 0.06,
-    "met1_width": 0.14,
     "met1_space": 0.14,
     "via": 0.15,
-    "via_pitch": 0.32,
     "met_enclose_via": 0.085,
-    "met2_width": 0.14,
-    "met2_space": 0.14,
     "implant_enclose_diff": 0.125,
     "nwell_enclose_diff": 0.18,
 }
