@@ -29,13 +29,13 @@ pytest: venv
 	$(RUN) -m pytest -q
 
 signoff: netlist layout
-	signoff run signoff/ueno_vref.toml
+	signoff run signoff/ueno_vref.toml -v
 
 pending:
 	@echo "signoff/pending:"
 	@awk '!/^#/ && NF' signoff/pending
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 clean:
 	rm -rf build
