@@ -15,15 +15,20 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --no-cache-dir '.[test]'
 	touch $@
 
+BINS := circuits/mos_bins/sized.toml
+
 netlist: venv
 	$(RUN) -m lamps netlist circuits/ueno_vref/stack.sp.j2 $(SIZED) build/views/ueno_vref_stack.spice
+	$(RUN) -m lamps netlist circuits/mos_bins/bins.sp.j2 $(BINS) build/views/mos_bins.spice
 
 layout: venv
 	$(RUN) -m lamps layout ueno_vref_stack $(SIZED) build/gds/ueno_vref_stack.gds
+	$(RUN) -m lamps layout mos_bins_nfet $(BINS) build/gds/mos_bins_nfet.gds
+	$(RUN) -m lamps layout mos_bins_pfet $(BINS) build/gds/mos_bins_pfet.gds
 
 # Copy the built netlists over the committed views after a change of sizes
 views: netlist
-	cp build/views/ueno_vref_stack.spice views/
+	cp build/views/ueno_vref_stack.spice build/views/mos_bins.spice views/
 
 pytest: venv
 	$(RUN) -m pytest -q

@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from . import netlist, sized
-from .layout import stack
+from .layout import bins, stack
 
 
 def main(argv=None):
@@ -20,7 +20,7 @@ def main(argv=None):
     render.add_argument("output")
 
     layout = commands.add_parser("layout", help="draw a cell from a sized design")
-    layout.add_argument("cell", choices=[stack.NAME])
+    layout.add_argument("cell", choices=[stack.NAME, *bins.CELLS])
     layout.add_argument("sized")
     layout.add_argument("output")
 
@@ -31,9 +31,11 @@ def main(argv=None):
             Path(args.output).parent.mkdir(parents=True, exist_ok=True)
             Path(args.output).write_text(text)
         elif args.command == "layout":
-            devices = sized.load(args.sized, stack.DEVICES)
             Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-            stack.write(devices, args.output)
+            if args.cell == stack.NAME:
+                stack.write(sized.load(args.sized, stack.DEVICES), args.output)
+            else:
+                bins.write(sized.load(args.sized), args.cell, args.output)
     except (sized.SizedError, ValueError, KeyError, jinja2.TemplateError) as error:
         print(f"lamps: {error}", file=sys.stderr)
         return 2

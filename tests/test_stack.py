@@ -7,6 +7,7 @@ from lamps import sized
 from lamps.layout import ring, stack
 from lamps.layout.array import DUMMY
 from lamps.layout.tech import LAYERS, MAX_L, MIN_L, MIN_W
+from readback import gate_area, read_gates
 
 
 @pytest.fixture
@@ -14,40 +15,15 @@ def devices(sized_path):
     return sized.load(sized_path, stack.DEVICES)
 
 
-def read_gates(path):
-    """Gate rectangles of a GDS, as (x centre, W, L) in um, with W across the row's height."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    poly = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
-    diff = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["diff"])))
-    gates = []
-    for polygon in (poly & diff).merged().each():
-        box = polygon.bbox()
-        gates.append((box.center().x / 1000, box.height() / 1000, box.width() / 1000))
-    return layout, top, sorted(gates)
-
-
-def owner(row, x):
-    for place in row.placements:
-        if place.x <= x <= place.x + place.unit.width:
-            return place.device
-    raise AssertionError(f"no unit at x = {x}")
-
-
-def gate_area(devices, tmp_path):
+def stack_area(devices, tmp_path):
     path = tmp_path / "stack.gds"
     _, _, row = stack.write(devices, path)
     _, _, gates = read_gates(path)
-    area = {}
-    for x, w, l in gates:
-        device = owner(row, x)
-        area[device] = area.get(device, 0.0) + w * l
-    return area
+    return gate_area(gates, row)
 
 
 def test_drawn_gate_area_is_w_l_units(devices, tmp_path):
-    area = gate_area(devices, tmp_path)
+    area = stack_area(devices, tmp_path)
     for name in stack.DEVICES:
         d = devices[name]
         assert area[name] == pytest.approx(d.w * d.l * d.units * d.fingers, rel=0.01)
@@ -57,8 +33,8 @@ def test_drawn_gate_area_is_w_l_units(devices, tmp_path):
 def test_halved_mn4_draws_half_the_area(devices, tmp_path):
     half = dict(devices)
     half["Mn4"] = dataclasses.replace(devices["Mn4"], w=devices["Mn4"].w / 2)
-    full = gate_area(devices, tmp_path)
-    assert gate_area(half, tmp_path)["Mn4"] == pytest.approx(full["Mn4"] / 2, rel=0.01)
+    full = stack_area(devices, tmp_path)
+    assert stack_area(half, tmp_path)["Mn4"] == pytest.approx(full["Mn4"] / 2, rel=0.01)
 
 
 def test_every_gate_is_in_the_model_bins(devices, tmp_path):

@@ -87,7 +87,9 @@ def draw_mos(layout, name, model, w, l, fingers=1):
         canvas.rect("nwell", -well, -well, length + well, w + well)
 
     # gates
-    bar_bottom = snap(w + R["poly_licon_to_diff"] - R["poly_enclose_licon"])
+    # A poly contact keeps further from p-diffusion, whose implant reaches out to it
+    gap = R["poly_licon_to_diff"] if model.startswith("nfet") else R["poly_licon_to_pdiff"]
+    bar_bottom = snap(w + gap - R["poly_enclose_licon"])
     bar_top = snap(bar_bottom + contact + 2 * R["poly_enclose_licon"])
     gates = []
     for index in range(fingers):

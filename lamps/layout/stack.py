@@ -1,9 +1,6 @@
 """The ueno_vref stack cell: Mn3 to Mn7 interdigitated in one row inside a p-tap ring."""
 
-from .array import PAD, TRACK_WIDTH, Spec, draw_row, strap, via_stack
-from .mos import snap
-from .ring import WIDTH, draw_ring
-from .tech import Canvas, new_layout
+from .cell import row_cell
 
 NAME = "ueno_vref_stack"
 DEVICES = ("Mn3", "Mn4", "Mn5", "Mn6", "Mn7")
@@ -16,7 +13,6 @@ NETS = {
     "Mn6": {"D": "d6", "G": "d5", "S": "d4"},
     "Mn7": {"D": "VREF", "G": "VREF", "S": "d6"},
 }
-MARGIN = 0.6
 
 
 def interdigitate(counts, centre):
@@ -42,29 +38,8 @@ def interdigitate(counts, centre):
 
 def build(devices):
     """Draw the stack cell from sized devices. Returns the layout, the top cell and the row."""
-    layout = new_layout()
-    canvas = Canvas(layout, NAME)
-    specs = {name: Spec(d.model, d.w, d.l, d.fingers) for name, d in devices.items() if name in DEVICES}
     order = interdigitate({name: devices[name].units for name in DEVICES}, CENTRE)
-    row = draw_row(canvas, specs, order, dummy=specs[order[0]])
-    tracks = strap(canvas, row, NETS, tie="VSS", track_order=list(PORTS))
-
-    # ring and its VSS joins
-    bbox = canvas.cell.bbox()
-    dbu = layout.dbu
-    inner = (snap(bbox.left * dbu - MARGIN), snap(bbox.bottom * dbu - MARGIN),
-             snap(bbox.right * dbu + MARGIN), snap(bbox.top * dbu + MARGIN))
-    draw_ring(canvas, *inner, kind="ptap")
-    x = snap(inner[0] - WIDTH / 2)
-    for y, left, right in tracks["VSS"]:
-        canvas.rect("met2", x - PAD / 2, y - TRACK_WIDTH / 2, left, y + TRACK_WIDTH / 2)
-        via_stack(canvas, x, y)
-
-    # port labels
-    for net in PORTS:
-        y, left, right = tracks[net][0]
-        canvas.label("met2_label", net, snap((left + right) / 2), y)
-    return layout, canvas.cell, row
+    return row_cell(NAME, devices, order, NETS, PORTS, tie="VSS")
 
 
 def write(devices, path):

@@ -35,6 +35,7 @@ RULES = {
     "diff_enclose_licon": 0.06,
     "poly_enclose_licon": 0.08,
     "poly_licon_to_diff": 0.19,
+    "poly_licon_to_pdiff": 0.235,
     "npc_enclose_licon": 0.10,
     "tap_enclose_licon": 0.12,
     "li_enclose_licon": 0.08,

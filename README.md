@@ -2,7 +2,7 @@
 
 LAMPS (Layout-Aware Metaheuristic Parameter Sizer) sizes micropower bias blocks on the SKY130 process and carries the chosen design through layout, extraction and sign-off. Its first block is `ueno_vref`, a Ueno-type all-MOS subthreshold voltage reference after "Metaheuristic algorithms for the design and optimisation of voltage reference sources" (Fattore, 2014), Section 2.4. The second is the cascoded unit cell of a 6-bit current-steering DAC, `dac6`.
 
-The first cell built is `ueno_vref_stack`, the stack Mn3 to Mn7 that forms VREF. Its netlist and its layout are both generated from `circuits/ueno_vref/sized.toml`.
+The first cell built is `ueno_vref_stack`, the stack Mn3 to Mn7 that forms VREF. Its netlist and its layout are both generated from `circuits/ueno_vref/sized.toml`. Two test rows, `mos_bins_nfet` and `mos_bins_pfet`, hold units at the edges of the model bins and are signed off with the stack, so that the device generator is checked for both kinds of transistor.
 
 ## Set-up and tests
 
@@ -17,17 +17,18 @@ It makes the virtual environment, runs pytest, builds the netlist and the layout
 | Target | Does |
 |---|---|
 | `make venv` | virtual environment in `.venv` from `pyproject.toml` |
-| `make netlist` | `build/views/ueno_vref_stack.spice` from the template and `sized.toml` |
-| `make layout` | `build/gds/ueno_vref_stack.gds` |
-| `make views` | copies the built netlist over the committed view in `views/` |
+| `make netlist` | the netlists in `build/views/` from their templates and sized designs |
+| `make layout` | the layouts in `build/gds/` |
+| `make views` | copies the built netlists over the committed views in `views/` |
 | `make test` | pytest, the builds, `signoff/pending` and the sign-off run |
 
 ## Layout
 
 | Path | Holds |
 |---|---|
-| `lamps/` | the package: `layout` (device, row, ring and stack generators), `netlist`, `sized` |
+| `lamps/` | the package: `layout` (device, row, ring, stack and test-row generators), `netlist`, `sized` |
 | `circuits/ueno_vref/` | the sized design and the netlist template of the stack |
+| `circuits/mos_bins/` | the sizes and the netlist template of the test rows |
 | `views/` | committed netlist views, generated |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds our own inputs and `faults/` the patches of planted faults |
