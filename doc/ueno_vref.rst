@@ -205,10 +205,10 @@ self-biased source varies with temperature, and W7 has to be set again once that
 Fault mn4_w_halved
 ------------------
 
-The fault halves W of Mn4 alone, to units of 4 um, which stay inside the model bins. By hand, this
-halves S4 in equation (35) and raises VREF by n UT ln 2, which adds n (k/q) ln 2 = 84 uV/K to its
-slope, or 14 mV over the 165 C of the sweep. The same deck runs the sweep again with W of Mn4 at
-half of Wv.
+The fault halves W of Mn4 alone, to units of 4 um, which stay inside the model bins. In the hand
+calculation this halves S4 in equation (35) and raises VREF by n UT ln 2, which adds
+n (k/q) ln 2 = 84 uV/K to its slope, or 14 mV over the 165 C of the sweep. The same deck runs the sweep
+again with W of Mn4 at half of Wv.
 
 .. list-table::
    :header-rows: 1

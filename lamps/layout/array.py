@@ -41,13 +41,13 @@ class Row:
         return [p for p in self.placements if p.device == device]
 
 
-def draw_row(canvas, specs, order, dummy, gap=None):
+def draw_row(canvas, specs, order, dummy):
     """Place one unit of each entry of order, left to right, between two dummies.
 
     specs maps each device to its Spec, and one device may differ from the
     others in width. Units of equal size share one cell.
     """
-    gap = RULES["diff_space"] if gap is None else gap
+    gap = RULES["diff_space"]
     cells = {}
 
     def unit_for(spec):
@@ -99,11 +99,16 @@ def strap(canvas, row, nets, tie, track_order=None):
     The tie net, the dummies' net, is left for the caller to join to its ring.
     Returns the tracks as net to list of (y, left, right).
     """
+    def terminals_of(place):
+        if place.device == DUMMY:
+            return {"G": tie, "S": tie, "D": tie}
+        if place.device not in nets:
+            raise KeyError(f"no nets for device {place.device}")
+        return nets[place.device]
+
     top_nets, bottom_nets = [], []
     for place in row.placements:
-        terminals = nets.get(place.device) if place.device != DUMMY else {"G": tie, "S": tie, "D": tie}
-        if terminals is None:
-            raise KeyError(f"no nets for device {place.device}")
+        terminals = terminals_of(place)
         if terminals["G"] not in top_nets:
             top_nets.append(terminals["G"])
         for column in place.unit.columns:
@@ -121,7 +126,7 @@ def strap(canvas, row, nets, tie, track_order=None):
     pads = {}
     for place in row.placements:
         unit = place.unit
-        terminals = nets.get(place.device) if place.device != DUMMY else {"G": tie, "S": tie, "D": tie}
+        terminals = terminals_of(place)
 
         # gate stub up
         x = snap(place.x + unit.gate_x)

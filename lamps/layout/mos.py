@@ -86,8 +86,7 @@ def draw_mos(layout, name, model, w, l, fingers=1):
         well = R["nwell_enclose_diff"]
         canvas.rect("nwell", -well, -well, length + well, w + well)
 
-    # gates
-    # A poly contact keeps further from p-diffusion, whose implant reaches out to it
+    # gates, with the poly contacts further from p-diffusion, whose implant reaches out to them
     gap = R["poly_licon_to_diff"] if model.startswith("nfet") else R["poly_licon_to_pdiff"]
     bar_bottom = snap(w + gap - R["poly_enclose_licon"])
     bar_top = snap(bar_bottom + contact + 2 * R["poly_enclose_licon"])
@@ -109,6 +108,7 @@ def draw_mos(layout, name, model, w, l, fingers=1):
         canvas.rect("licon", x - half, licon_y, x + half, licon_y + contact)
     npc = R["npc_enclose_licon"]
     canvas.rect("npc", xs[0] - half - npc, licon_y - npc, xs[-1] + half + npc, licon_y + contact + npc)
+    # li1 pieces are stretched past the contacts to clear the minimum li1 area of 0.0561 um2
     li_left = min(xs[0] - half - R["li_enclose_licon"], snap(centre - 0.18))
     li_right = max(xs[-1] + half + R["li_enclose_licon"], snap(centre + 0.18))
     canvas.rect("li1", li_left, licon_y, li_right, licon_y + contact)

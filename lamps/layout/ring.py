@@ -6,6 +6,8 @@ from .mos import snap
 from .tech import LAYERS, RULES
 
 WIDTH = 0.41
+# Contacts of the upright sides start this far past the inner corner, clear of the others
+CORNER = 0.1
 
 
 def draw_ring(canvas, left, bottom, right, top, kind="ptap"):
@@ -46,32 +48,33 @@ def draw_ring(canvas, left, bottom, right, top, kind="ptap"):
                 canvas.rect(layer, x - half, y - half, x + half, y + half)
                 x = snap(x + pitch)
         for x in (snap(left - w / 2), snap(right + w / 2)):
-            y = snap(bottom + 0.1 + half)
-            while y + half <= top - 0.1 + 1e-9:
+            y = snap(bottom + CORNER + half)
+            while y + half <= top - CORNER + 1e-9:
                 canvas.rect(layer, x - half, y - half, x + half, y + half)
                 y = snap(y + pitch)
     return outer
 
 
-def is_closed(cell, layer=LAYERS["tap"]):
-    """True when the tap of the cell forms one ring with exactly one hole."""
+def ring_polygon(cell, layer=LAYERS["tap"]):
+    """The cell's tap as one polygon with one hole, or None where it is anything else."""
     layout = cell.layout()
     index = layout.find_layer(*layer)
     if index is None:
-        return False
-    tap = db.Region(cell.begin_shapes_rec(index)).merged()
-    polygons = list(tap.each())
-    return len(polygons) == 1 and polygons[0].holes() == 1
+        return None
+    polygons = list(db.Region(cell.begin_shapes_rec(index)).merged().each())
+    if len(polygons) != 1 or polygons[0].holes() != 1:
+        return None
+    return polygons[0]
+
+
+def is_closed(cell, layer=LAYERS["tap"]):
+    """True when the tap of the cell forms one closed ring."""
+    return ring_polygon(cell, layer) is not None
 
 
 def inside(cell, layer=LAYERS["tap"]):
     """The region inside the cell's tap ring, empty where there is no closed ring."""
-    layout = cell.layout()
-    index = layout.find_layer(*layer)
-    if index is None:
+    polygon = ring_polygon(cell, layer)
+    if polygon is None:
         return db.Region()
-    tap = db.Region(cell.begin_shapes_rec(index)).merged()
-    polygons = list(tap.each())
-    if len(polygons) != 1 or polygons[0].holes() != 1:
-        return db.Region()
-    return db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
+    return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
