@@ -36,6 +36,7 @@ echo "gm_id_mn7 = $&gm_id_mn7"
 
 * Constant IM
 dc temp -40 125 5
+wrdata stack_ideal_tc.txt v(vref)
 let vref = v(vref)
 let vref_mean = mean(vref)
 let tc_ppm = (vecmax(vref) - vecmin(vref)) / (165 * vref_mean) * 1e6

@@ -61,8 +61,9 @@ covers the finding, or says that the part is not built yet.
      - high
      - ``sized.toml`` has one entry per device, and the patch halves W of Mn4 alone. The row generator
        accepts one device of another width.
-     - ``tests/test_array.py`` and ``tests/test_stack.py`` draw a row with Mn4 at half width. The fault
-       entry waits for the ``tc`` bench and stays in ``signoff/pending``.
+     - ``tests/test_array.py`` and ``tests/test_stack.py`` draw a row with Mn4 at half width, and
+       ``tests/test_stack_ideal.py`` compares the shift on ideal current sources with the hand
+       figure. The fault entry waits for the ``tc`` bench and stays in ``signoff/pending``.
    * - R9
      - With the start-up removed, the settling measure finds nothing and voids the run, so the DC
        figure of the same bench is never judged.

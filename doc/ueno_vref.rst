@@ -226,7 +226,9 @@ again with W of Mn4 at half of Wv.
      -
      - 83.8 ppm/C
 
-The deck finds about three quarters of the estimate. The estimate leaves out that the threshold of
+The test ``tests/test_stack_ideal.py`` runs the deck in pytest. It recomputes the box TC from
+the sweep that the deck writes and holds the shift within half and one and a half times the hand
+figure. The deck finds about three quarters of the estimate. The estimate leaves out that the threshold of
 the kit model and its temperature coefficient depend on W, and a 4 um unit falls in a different
 model bin from an 8 um unit. With the fault, the TC of the stack lies above the 60 ppm/C limit of
 ``spec:tc``.

@@ -7,7 +7,7 @@ CASES = ROOT / "tests" / "cases"
 SIZED = ROOT / "circuits" / "ueno_vref" / "sized.toml"
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def root():
     return ROOT
 
