@@ -5,6 +5,7 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 SIZED := circuits/ueno_vref/sized.toml
+BINS := circuits/mos_bins/sized.toml
 
 .PHONY: venv netlist layout views test pytest signoff pending clean
 
@@ -14,8 +15,6 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir '.[test]'
 	touch $@
-
-BINS := circuits/mos_bins/sized.toml
 
 netlist: venv
 	$(RUN) -m lamps netlist circuits/ueno_vref/stack.sp.j2 $(SIZED) build/views/ueno_vref_stack.spice

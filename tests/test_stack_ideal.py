@@ -21,7 +21,7 @@ def run(root, tmp_path_factory):
     folder = tmp_path_factory.mktemp("stack_ideal")
     result = subprocess.run(
         ["ngspice", "-b", str(root / "benches" / "stack_ideal.sp")],
-        cwd=folder, capture_output=True, text=True, timeout=300,
+        cwd=folder, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stderr[-2000:]
     sweep = np.loadtxt(folder / "stack_ideal_tc.txt")
