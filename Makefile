@@ -17,6 +17,8 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 netlist: venv
+	$(RUN) -m lamps netlist circuits/ueno_vref/block.sp.j2 $(SIZED) build/views/ueno_vref.spice
+	$(RUN) -m lamps netlist --parameters circuits/ueno_vref/block.sp.j2 $(SIZED) build/views/ueno_vref_parameters.spice
 	$(RUN) -m lamps netlist circuits/ueno_vref/stack.sp.j2 $(SIZED) build/views/ueno_vref_stack.spice
 	$(RUN) -m lamps netlist circuits/mos_bins/bins.sp.j2 $(BINS) build/views/mos_bins.spice
 
@@ -27,7 +29,7 @@ layout: venv
 
 # Copy the built netlists over the committed views after a change of sizes
 views: netlist
-	cp build/views/ueno_vref_stack.spice build/views/mos_bins.spice views/
+	cp build/views/ueno_vref.spice build/views/ueno_vref_stack.spice build/views/mos_bins.spice views/
 
 pytest: venv
 	$(RUN) -m pytest -q

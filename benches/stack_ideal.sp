@@ -1,5 +1,5 @@
 ueno_vref stack Mn3 to Mn7 on ideal current sources
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * The real IM comes from the self-biased source, which is not built yet. IM is
 * held constant over temperature here, and ptat=1 makes it proportional to T.

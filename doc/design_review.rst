@@ -32,13 +32,18 @@ covers the finding, or says that the part is not built yet.
        model load for each candidate.
      - high
      - Series counts are constants of the topology. Only lengths, widths and parallel counts vary.
-     - Not built yet (design space and fitness tests).
+     - ``tests/test_space.py`` shows that ``lamps.space`` refuses a series count as a variable, in
+       both forms, and that every variable of ``circuits/ueno_vref/space.toml`` sizes only widths,
+       lengths and parallel counts. ``benches/hand/trim_w7.sp`` changes a width of the parametric
+       netlist through ``alterparam``. The fitness tests are not built yet.
    * - R4
      - ``m=k`` without ``mult=k`` gives k parallel units the mismatch of one.
      - medium
      - Every kit instance with ``m=k`` also carries ``mult=k``.
-     - ``tests/test_netlist.py`` checks m and mult on every instance of the stack netlist. The
-       Monte Carlo test of a 4-unit device is not built yet.
+     - ``tests/test_netlist.py`` checks m and mult on every instance of the stack netlist.
+       ``tests/test_unit_mismatch.py`` runs 500 fixed seeds at tt_mm and finds the sigma of Vgs of
+       a 4-unit device with ``m=4 mult=4`` at about half that of one unit, and with ``m=4`` alone
+       equal to it.
    * - R5
      - Single-unit devices cannot share a centroid, and KP = 4 gives nine units for two rows.
      - medium
@@ -80,9 +85,9 @@ Cases from a second reading
 ---------------------------
 
 Two further cases came from a second reading of the plan and the specification. Both hold for the
-plan as written. They were found by reasoning, and neither has been simulated, because the parts
-that they concern are not built yet. Each is a listed miss in ``signoff/pending`` until its bench
-shows it met.
+plan as written. They were found by reasoning. S1 is now answered in the schematic and measured by
+``line_mismatch``. S2 is not simulated yet, because the start-up benches are not built, and stays a
+listed miss in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +103,10 @@ shows it met.
        1.3 mV over the supply range, some 3600 ppm/V, while every row runs without mismatch.
      - Mp2 stays saturated at 1.4 V with the offset of the mismatch samples, and the line bench runs
        on those samples.
-     - Not built yet (``lamps:misses:review_offset_line``).
+     - Mn8 and Mn9 are gone, and the amplifier equalises the mirror drains ``g1`` and ``d2``, with
+       the cascodes on the PMOS side (``circuits/ueno_vref/block.sp.j2``). The row
+       ``line_mismatch`` runs the line bench on 40 fixed-seed samples at tt, -40 and 27 C. The
+       ``region`` bench on the samples is not built yet.
    * - S2
      - Start-up is tested only at 1.8 V. At 1.4 V, ss and -40 C the pull-up Ms1 is about five times
        weaker, and ``dcstart`` checks only the last point of its sweep.

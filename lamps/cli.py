@@ -18,6 +18,10 @@ def main(argv=None):
     render.add_argument("template")
     render.add_argument("sized")
     render.add_argument("output")
+    render.add_argument(
+        "--parameters", action="store_true",
+        help="give every size as a subcircuit parameter that alterparam can change",
+    )
 
     layout = commands.add_parser("layout", help="draw a cell from a sized design")
     layout.add_argument("cell", choices=[stack.NAME, *bins.CELLS])
@@ -27,7 +31,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
-            text = netlist.render(args.template, args.sized)
+            text = netlist.render(args.template, args.sized, parameters=args.parameters)
             Path(args.output).parent.mkdir(parents=True, exist_ok=True)
             Path(args.output).write_text(text)
         elif args.command == "layout":

@@ -16,7 +16,33 @@ def size(device):
     return " ".join(parts)
 
 
-def render(template, sized_path, required=()):
+def names(device):
+    """Subcircuit parameters that carry the sizes of a device, for alterparam."""
+    stem = device.name.lower()
+    return {"w": f"{stem}_w", "l": f"{stem}_l", "units": f"{stem}_units"}
+
+
+def size_parameters(device):
+    """Instance parameters that refer to the subcircuit's own parameters."""
+    name = names(device)
+    width = f"{{{name['w']}*{device.fingers}}}" if device.fingers > 1 else f"{{{name['w']}}}"
+    parts = [f"w={width}", f"l={{{name['l']}}}"]
+    if device.fingers > 1:
+        parts.append(f"nf={device.fingers}")
+    parts += [f"m={{{name['units']}}}", f"mult={{{name['units']}}}"]
+    return " ".join(parts)
+
+
+def defaults(devices):
+    """Default values of the subcircuit parameters, one name=value a device size."""
+    values = []
+    for device in devices.values():
+        name = names(device)
+        values += [f"{name['w']}={device.w:g}", f"{name['l']}={device.l:g}", f"{name['units']}={device.units}"]
+    return values
+
+
+def render(template, sized_path, required=(), parameters=False):
     template = Path(template)
     devices = sized.load(sized_path, required)
     environment = jinja2.Environment(
@@ -25,6 +51,9 @@ def render(template, sized_path, required=()):
         keep_trailing_newline=True,
     )
     text = environment.get_template(template.name).render(
-        devices=devices, size=size, source=Path(sized_path).as_posix()
+        devices=devices,
+        size=size_parameters if parameters else size,
+        parameters=defaults(devices) if parameters else [],
+        source=Path(sized_path).as_posix(),
     )
     return text

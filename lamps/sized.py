@@ -4,9 +4,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout.mos import SizeError, check_size
+from .layout.mos import SizeError, check_size, snap
+from .layout.tech import CAPACITORS
 
-KEYS = {"model", "w", "l", "units", "fingers"}
+KEYS = {"model", "w", "l", "units", "fingers", "stack"}
 
 
 class SizedError(ValueError):
@@ -21,6 +22,7 @@ class Device:
     l: float
     units: int
     fingers: int = 1
+    stack: int = 1
 
 
 def load(path, required=()):
@@ -47,16 +49,22 @@ def load(path, required=()):
         for key in ("w", "l"):
             if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
                 raise SizedError(f"{path}: {name}.{key} = {entry[key]!r} is not a length in um")
-        for key in ("units", "fingers"):
+        for key in ("units", "fingers", "stack"):
             value = entry.get(key, 1)
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise SizedError(f"{path}: {name}.{key} = {value!r} is not a count of at least 1")
         model = entry["model"]
         if not isinstance(model, str):
             raise SizedError(f"{path}: {name}.model = {model!r} is not a model name")
-        device = Device(name, model, float(entry["w"]), float(entry["l"]), entry["units"], entry.get("fingers", 1))
+        device = Device(
+            name, model, float(entry["w"]), float(entry["l"]), entry["units"],
+            entry.get("fingers", 1), entry.get("stack", 1),
+        )
         try:
-            check_size(device.model, device.w, device.l, device.fingers)
+            if model in CAPACITORS:
+                check_capacitor(device)
+            else:
+                check_size(device.model, device.w, device.l, device.fingers)
         except SizeError as error:
             raise SizedError(f"{path}: {name}: {error}") from None
         devices[name] = device
@@ -64,3 +72,14 @@ def load(path, required=()):
     if absent:
         raise SizedError(f"{path}: no entry for {', '.join(absent)}")
     return devices
+
+
+def check_capacitor(device):
+    least = CAPACITORS[device.model]
+    for name, value in (("W", device.w), ("L", device.l)):
+        if value < least:
+            raise SizeError(f"{device.model} {name} = {value} um is below the least side ({least} um)")
+        if abs(snap(value) - value) > 1e-9:
+            raise SizeError(f"{device.model} {name} = {value} um is off the 5 nm grid")
+    if device.fingers != 1 or device.stack != 1:
+        raise SizeError(f"{device.model} takes neither fingers nor a series stack")

@@ -25,6 +25,6 @@ def test_each_test_row_draws_its_gate_area(devices, name, tmp_path):
     assert ring.is_closed(top)
 
 
-def test_a_design_without_pfets_fails(root, sized_path):
+def test_a_design_without_pfets_fails(cases):
     with pytest.raises(ValueError, match="no pfet_01v8 device"):
-        bins.build(sized.load(sized_path), "mos_bins_pfet")
+        bins.build(sized.load(cases / "sized_only_mn7.toml"), "mos_bins_pfet")

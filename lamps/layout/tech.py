@@ -56,6 +56,9 @@ MIN_W = 0.42
 
 MODELS = ("nfet_01v8", "pfet_01v8")
 
+# MIM capacitors and their least side (capm.1)
+CAPACITORS = {"cap_mim_m3_1": 1.0}
+
 
 def um(value):
     """Length in um to database units, snapped to the 5 nm grid."""

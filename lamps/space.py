@@ -1,0 +1,328 @@
+"""The design space of a block: its variables, their bounds and the device fields they size."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import sized
+from .layout.mos import snap
+from .layout.stack import DEVICES as STACK_DEVICES
+from .layout.tech import CAPACITORS, MAX_L, MIN_L, MIN_W, MODELS, um
+
+FIELDS = {"length": "l", "width": "w", "count": "units"}
+UNITS = {"length": "um", "width": "um", "count": "none"}
+VARIABLE_KEYS = {"kind", "unit", "min", "max", "ties", "scale", "even"}
+DEVICE_KEYS = {"model", "stack", "w", "l", "units"}
+
+# Least width of a unit of the stack cell
+STACK_MIN_W = 1.0
+
+SERIES = (
+    "a series count changes the number of instances and is a constant of the topology "
+    "(design review R3), so give it as stack under [devices]"
+)
+
+
+class SpaceError(ValueError):
+    pass
+
+
+@dataclass
+class Variable:
+    name: str
+    kind: str
+    low: float
+    high: float
+    ties: tuple
+    scale: int = 1
+    even: bool = False
+
+    @property
+    def field(self):
+        return FIELDS[self.kind]
+
+
+class Space:
+    """Variables in file order, and the constants of every device."""
+
+    def __init__(self, path, variables, devices):
+        self.path = path
+        self.variables = variables
+        self.devices = devices
+
+    @property
+    def names(self):
+        return list(self.variables)
+
+    def check(self, values):
+        """Refuse a set of values that misses a variable or leaves its bounds."""
+        missing = [name for name in self.variables if name not in values]
+        if missing:
+            raise SpaceError(f"{self.path}: no value for {', '.join(missing)}")
+        unknown = [name for name in values if name not in self.variables]
+        if unknown:
+            raise SpaceError(f"{self.path}: no variable named {', '.join(unknown)}")
+        for name, variable in self.variables.items():
+            value = values[name]
+            where = f"{self.path}: {name} = {value!r}"
+            if variable.kind == "count":
+                if not is_count(value):
+                    raise SpaceError(f"{where} is not a whole count")
+                if variable.even and value % 2:
+                    raise SpaceError(f"{where} is odd, and {name} must be even")
+                inside = variable.low <= value <= variable.high
+            else:
+                if not is_number(value):
+                    raise SpaceError(f"{where} is not a length in um")
+                if not on_grid(value):
+                    raise SpaceError(f"{where} um is off the 5 nm grid")
+                inside = um(variable.low) <= um(value) <= um(variable.high)
+            if not inside:
+                unit = "" if variable.kind == "count" else " um"
+                raise SpaceError(f"{where}{unit} is outside its bounds ({variable.low} to {variable.high}{unit})")
+
+    def expand(self, values):
+        """One entry per device, with model, w, l, units and stack, from the values of the variables."""
+        self.check(values)
+        sizes = {name: dict(constants) for name, constants in self.devices.items()}
+        for name, variable in self.variables.items():
+            for device, field in variable.ties:
+                if field == "units":
+                    sizes[device][field] = variable.scale * values[name]
+                else:
+                    sizes[device][field] = snap(values[name])
+        return {
+            name: {
+                "model": entry["model"],
+                "w": snap(entry["w"]),
+                "l": snap(entry["l"]),
+                "units": entry["units"],
+                "stack": entry["stack"],
+            }
+            for name, entry in sizes.items()
+        }
+
+    def write_sized(self, values, path):
+        """Write the expanded values as sized.toml and return the design read back."""
+        path = Path(path)
+        lines = [f"# Sized from the space {self.path.name}"]
+        for name, entry in self.expand(values).items():
+            lines += ["", f"[{name}]"]
+            for key, value in entry.items():
+                text = f'"{value}"' if isinstance(value, str) else repr(value)
+                lines.append(f"{key} = {text}")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+        return sized.load(path, list(self.devices))
+
+    def values_of(self, devices, differ=()):
+        """The values of the variables in a sized design.
+
+        Tied devices must agree, except those named in differ, which are left out of the
+        reading wherever another device of the tie remains.
+        """
+        missing = [name for name in self.devices if name not in devices]
+        if missing:
+            raise SpaceError(f"{self.path}: the design has no entry for {', '.join(missing)}")
+        unknown = [name for name in devices if name not in self.devices]
+        if unknown:
+            raise SpaceError(f"{self.path}: the space has no device {', '.join(unknown)}")
+
+        # constants
+        for name, constants in self.devices.items():
+            device = devices[name]
+            if device.fingers != 1:
+                raise SpaceError(f"{self.path}: {name} has {device.fingers} fingers, and the space draws one")
+            for key, value in constants.items():
+                actual = getattr(device, key)
+                same = um(actual) == um(value) if key in ("w", "l") else actual == value
+                if not same:
+                    raise SpaceError(f"{self.path}: {name}.{key} = {actual!r} differs from the constant {value!r}")
+
+        # variables
+        values = {}
+        for name, variable in self.variables.items():
+            readings = []
+            for device, field in variable.ties:
+                amount = getattr(devices[device], field)
+                if field == "units":
+                    if amount % variable.scale:
+                        raise SpaceError(
+                            f"{self.path}: variable {name}: {device}.units = {amount} "
+                            f"is not a multiple of its scale {variable.scale}"
+                        )
+                    amount //= variable.scale
+                else:
+                    amount = snap(amount)
+                readings.append((device, amount))
+            kept = [reading for reading in readings if reading[0] not in differ] or readings
+            if len({amount for _, amount in kept}) > 1:
+                listed = ", ".join(f"{device}.{variable.field} = {amount}" for device, amount in kept)
+                raise SpaceError(f"{self.path}: variable {name}: tied devices disagree ({listed})")
+            values[name] = kept[0][1]
+        return values
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_count(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def on_grid(value):
+    return abs(snap(value) - value) <= 1e-9
+
+
+def load(path):
+    """Read a design space and refuse anything that cannot be searched or drawn."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpaceError(f"{path}: no such design space")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpaceError(f"{path}: not valid TOML ({error})") from None
+    unknown = set(data) - {"variables", "devices"}
+    if unknown:
+        raise SpaceError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
+    for table in ("variables", "devices"):
+        if not isinstance(data.get(table), dict) or not data[table]:
+            raise SpaceError(f"{path}: no [{table}] table or an empty one")
+
+    devices = {name: read_device(path, name, entry) for name, entry in data["devices"].items()}
+    variables = {name: read_variable(path, name, entry, devices) for name, entry in data["variables"].items()}
+
+    # each field sized once
+    owners = {}
+    for name, variable in variables.items():
+        for device, field in variable.ties:
+            tie = f"{device}.{field}"
+            if (device, field) in owners:
+                raise SpaceError(f"{path}: variable {name}: {tie} is sized by {owners[device, field]} already")
+            if field in devices[device]:
+                raise SpaceError(f"{path}: variable {name}: {tie} is also given as a constant under [devices]")
+            owners[device, field] = name
+    for device, constants in devices.items():
+        for field in FIELDS.values():
+            if field not in constants and (device, field) not in owners:
+                raise SpaceError(f"{path}: {device}.{field} is sized by no variable and has no constant")
+
+    return Space(path, variables, devices)
+
+
+def read_device(path, name, entry):
+    where = f"{path}: device {name}"
+    if not isinstance(entry, dict):
+        raise SpaceError(f"{where} is not a table")
+    unknown = set(entry) - DEVICE_KEYS
+    if unknown:
+        raise SpaceError(f"{where} has unknown keys {', '.join(sorted(unknown))}")
+    missing = [key for key in ("model", "stack") if key not in entry]
+    if missing:
+        raise SpaceError(f"{where} lacks {', '.join(missing)}")
+    model = entry["model"]
+    if model not in MODELS and model not in CAPACITORS:
+        raise SpaceError(f"{where}: unknown model {model!r}, expected one of {', '.join([*MODELS, *CAPACITORS])}")
+    for key in ("stack", "units"):
+        if key in entry and (not is_count(entry[key]) or entry[key] < 1):
+            raise SpaceError(f"{where}: {key} = {entry[key]!r} is not a count of at least 1")
+    if model in CAPACITORS and entry["stack"] != 1:
+        raise SpaceError(f"{where}: {model} takes no series stack")
+    for key in ("w", "l"):
+        if key in entry:
+            value = entry[key]
+            if not is_number(value):
+                raise SpaceError(f"{where}: {key} = {value!r} is not a length in um")
+            if not on_grid(value):
+                raise SpaceError(f"{where}: {key} = {value} um is off the 5 nm grid")
+            check_bins(f"{where}:", name, model, key, value, value)
+    return dict(entry)
+
+
+def read_variable(path, name, entry, devices):
+    where = f"{path}: variable {name}"
+    if not isinstance(entry, dict):
+        raise SpaceError(f"{where} is not a table")
+    if entry.get("kind") == "series":
+        raise SpaceError(f"{where}: {SERIES}")
+    unknown = set(entry) - VARIABLE_KEYS
+    if unknown:
+        raise SpaceError(f"{where} has unknown keys {', '.join(sorted(unknown))}")
+    missing = [key for key in ("kind", "min", "max", "ties") if key not in entry]
+    if missing:
+        raise SpaceError(f"{where} lacks {', '.join(missing)}")
+    kind = entry["kind"]
+    if kind not in FIELDS:
+        raise SpaceError(f"{where}: unknown kind {kind!r}, expected length, width or count")
+    unit = entry.get("unit", UNITS[kind])
+    if unit != UNITS[kind]:
+        raise SpaceError(f"{where}: unit {unit!r} does not suit a {kind}, expected {UNITS[kind]!r}")
+
+    # bounds
+    low, high = entry["min"], entry["max"]
+    for key, value in (("min", low), ("max", high)):
+        if kind == "count":
+            if not is_count(value) or value < 1:
+                raise SpaceError(f"{where}: {key} = {value!r} is not a count of at least 1")
+        elif not is_number(value):
+            raise SpaceError(f"{where}: {key} = {value!r} is not a length in um")
+        elif not on_grid(value):
+            raise SpaceError(f"{where}: {key} = {value} um is off the 5 nm grid")
+    if low > high:
+        raise SpaceError(f"{where}: min {low} is above max {high}")
+
+    # scale and evenness of counts
+    scale = entry.get("scale", 1)
+    even = entry.get("even", False)
+    if kind != "count" and ("scale" in entry or "even" in entry):
+        raise SpaceError(f"{where}: scale and even belong to counts, not to a {kind}")
+    if not is_count(scale) or scale < 1:
+        raise SpaceError(f"{where}: scale = {scale!r} is not a count of at least 1")
+    if not isinstance(even, bool):
+        raise SpaceError(f"{where}: even = {even!r} is not true or false")
+    if even and (low % 2 or high % 2):
+        raise SpaceError(f"{where}: an even count needs even bounds, not {low} to {high}")
+
+    # ties
+    ties = entry["ties"]
+    if not isinstance(ties, list) or not ties or not all(isinstance(tie, str) for tie in ties):
+        raise SpaceError(f"{where}: ties must be a list of Device.field names")
+    parsed = []
+    for tie in ties:
+        device, dot, field = tie.partition(".")
+        if not dot or not device or not field:
+            raise SpaceError(f"{where}: tie {tie!r} is not of the form Device.field")
+        if field == "stack":
+            raise SpaceError(f"{where} ties {tie}: {SERIES}")
+        if device not in devices:
+            raise SpaceError(f"{where} ties {tie}, but the space has no device {device}")
+        if field not in FIELDS.values():
+            raise SpaceError(f"{where} ties {tie}, but a variable sizes only w, l or units")
+        if field != FIELDS[kind]:
+            raise SpaceError(f"{where} is a {kind} and cannot size {tie}, only the {FIELDS[kind]} field")
+        if kind != "count":
+            check_bins(f"{where}:", device, devices[device]["model"], field, low, high)
+        parsed.append((device, field))
+
+    return Variable(name, kind, low, high, tuple(parsed), scale, even)
+
+
+def check_bins(where, device, model, field, low, high):
+    """Refuse a range of w or l that leaves the model bins of a device."""
+    side = "W" if field == "w" else "L"
+    if model in CAPACITORS:
+        least = CAPACITORS[model]
+        if low < least:
+            raise SpaceError(f"{where} {device} {side} reaches {low} um, below the least side of {model} ({least} um)")
+    elif field == "l":
+        if low < MIN_L or high > MAX_L:
+            reach = low if low < MIN_L else high
+            raise SpaceError(
+                f"{where} {device} L reaches {reach} um, outside the model bins of {model} ({MIN_L} to {MAX_L} um)"
+            )
+    elif device in STACK_DEVICES and low < STACK_MIN_W:
+        raise SpaceError(f"{where} {device} W reaches {low} um, below the {STACK_MIN_W} um of a stack unit")
+    elif low < MIN_W:
+        raise SpaceError(f"{where} {device} W reaches {low} um, below the model bins of {model} ({MIN_W} um)")

@@ -1,0 +1,10 @@
+# Lv with its bounds swapped
+[variables.Lv]
+kind = "length"
+unit = "um"
+min = 10.0
+max = 2.0
+ties = ["Mn7.l"]
+
+[devices]
+Mn7 = { model = "nfet_01v8", stack = 1, w = 1.6, units = 1 }

@@ -1,0 +1,10 @@
+# Lv ties a device that the space does not list
+[variables.Lv]
+kind = "length"
+unit = "um"
+min = 2.0
+max = 10.0
+ties = ["Mn7.l", "Mn9.l"]
+
+[devices]
+Mn7 = { model = "nfet_01v8", stack = 1, w = 1.6, units = 1 }
