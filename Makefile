@@ -31,7 +31,7 @@ layout: venv
 views: netlist
 	cp build/views/ueno_vref.spice build/views/ueno_vref_stack.spice build/views/mos_bins.spice views/
 
-pytest: venv
+pytest: venv netlist
 	$(RUN) -m pytest -q
 
 signoff: netlist layout

@@ -4,76 +4,461 @@ ueno_vref
 Design
 ------
 
-The output of the reference is formed by the stack Mn3 to Mn7 of the complete Ueno circuit, as
-given in Section 2.4 of "Metaheuristic algorithms for the design and optimisation of voltage
-reference sources". One current IM is pushed into d3, d5 and VREF, so Mn3, Mn5 and Mn7 carry IM,
-Mn6 carries 2 IM and Mn4 carries 3 IM. VREF is the sum of the gate-source differences of the stack.
+``ueno_vref`` is the complete Ueno reference of Section 2.4 of "Metaheuristic algorithms for the
+design and optimisation of voltage reference sources", with the cascodes moved to the PMOS side.
+VREF is formed by the stack Mn3 to Mn7, which runs in weak inversion on copies of one current IM.
 
 .. math::
 
    V_{REF} = V_{gs4} - V_{gs3} + V_{gs6} - V_{gs5} + V_{gs7}
 
-All five devices are sky130_fd_pr__nfet_01v8 with their bulk on VSS, and they share one channel
-length Lv. Mn3 to Mn6 are built from units of one width Wv. Mn3 and Mn5 have M35 units each, Mn4
-and Mn6 have M46 units each, and Mn7 is a single unit of width W7. Both counts are even, so the
-row of 29 units can be placed point-symmetric. The sizes are kept in
-``circuits/ueno_vref/sized.toml``.
+IM comes from a self-biased source. Mn1 is a diode at ``g1``, and Mn2, with its gate on ``g1``,
+drains ``d2`` with its source on MR1, a triode nfet whose gate is on VREF. Mp1 carries KP times the
+current of Mp2, and Mn2 has KN times the units of Mn1. An error amplifier (Mp6, Mp7, Mn10, Mn11,
+Mn12) holds ``d2`` equal to ``g1`` and drives ``pgate``, the gate of every PMOS mirror. ``d2``
+goes to Mn10 and ``g1`` to Mn11, whose drain is ``pgate``, so a rise of IM above the design point
+lifts ``d2`` and ``pgate`` with it. The tail Mn12 mirrors Mn1 at a quarter of a unit's current,
+which keeps the pair's transconductance low against that of the ``d2`` path and lets the load
+source more than the tail can take at any current the core reaches.
+
+Every mirror device drains through a pfet cascode on ``pcas``. The bias leg is the narrow, long
+diode Mq9 fed by Mn13, which mirrors one unit of Mn1. Cc, a cap_mim_m3_1, and the triode nfet Mz in
+series form the Miller compensation from ``pgate`` to ``d2``. The start-up branch holds ``su``
+high through the long pull-up Ms1 while the core is off, so that Ms2 and Ms4 pull ``pgate`` and
+``pcas`` low. Ms3, gated by ``g1``, pulls ``su`` low once IM flows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.4 to 2.0 V, nominal 1.8 V
+   * - VSS
+     - ground
+     - substrate and every p-tap
+   * - VREF
+     - output
+     - reference voltage, loaded by 1 pF in every bench
+   * - IBIAS
+     - output
+     - copy of IM sourced into a diode-connected nfet of the user
+
+The sizes are kept in ``circuits/ueno_vref/sized.toml``, one entry per device. A device of stack k
+is k units in series, and the netlist repeats the instance k times. Parallel units are ``m=k
+mult=k`` on the kit primitive. ``make netlist`` writes ``views/ueno_vref.spice`` from the template
+``circuits/ueno_vref/block.sp.j2``, and with ``--parameters`` the same template gives every size as
+a subcircuit parameter that ``alterparam`` can change.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Drain
-     - Gate
-     - Source
-     - Current
+     - Drain, gate, source
      - W (um)
      - L (um)
      - Units
-   * - Mn3
-     - d3
-     - d3
-     - d4
-     - IM
-     - 8.0
-     - 6.0
-     - 12
-   * - Mn4
-     - d4
-     - d3
-     - VSS
-     - 3 IM
-     - 8.0
-     - 6.0
+     - Stack
+   * - Mp1, Mp2
+     - p1, p2 on ``pgate``
+     - 8
+     - 1
+     - 4, 2
+     - 1
+   * - Mp3, Mp4, Mp5, Mp8
+     - p3, p4, p5, p8 on ``pgate``
+     - 8
+     - 1
      - 2
-   * - Mn5
-     - d5
-     - d5
-     - d6
-     - IM
-     - 8.0
-     - 6.0
-     - 12
-   * - Mn6
-     - d6
-     - d5
-     - d4
-     - 2 IM
-     - 8.0
-     - 6.0
+     - 1
+   * - Mq1 to Mq5, Mq8
+     - ``g1``, ``d2``, d3, d5, VREF, IBIAS on ``pcas``
+     - 8
+     - 1
+     - as their mirror
+     - 1
+   * - Mq9
+     - ``pcas`` diode
+     - 0.42
+     - 8
+     - 1
+     - 1
+   * - Mn13
+     - ``pcas``, ``g1``, VSS
      - 2
+     - 8
+     - 1
+     - 1
+   * - Mn1, Mn2
+     - ``g1`` diode; ``d2``, ``g1``, sr
+     - 2
+     - 8
+     - 2, 8
+     - 1
+   * - MR1
+     - sr, VREF, VSS
+     - 1
+     - 18
+     - 1
+     - 2
+   * - Mp6, Mp7
+     - ld diode; ``pgate``, ld, VDD
+     - 8
+     - 1
+     - 1
+     - 1
+   * - Mn10, Mn11
+     - ld, ``d2``, tail; ``pgate``, ``g1``, tail
+     - 10
+     - 1
+     - 4
+     - 1
+   * - Mn12
+     - tail, ``g1``, VSS
+     - 0.5
+     - 8
+     - 1
+     - 1
+   * - Cc
+     - cz to ``pgate`` (cap_mim_m3_1)
+     - 25
+     - 25
+     - 1
+     -
+   * - Mz
+     - cz, VDD, ``d2``
+     - 0.42
+     - 16
+     - 1
+     - 8
+   * - Mn3, Mn5
+     - d3, d3, d4; d5, d5, d6
+     - 8
+     - 6
+     - 12
+     - 1
+   * - Mn4, Mn6
+     - d4, d3, VSS; d6, d5, d4
+     - 8
+     - 6
+     - 2
+     - 1
    * - Mn7
-     - VREF
-     - VREF
-     - d6
-     - IM
-     - 1.09
-     - 6.0
+     - VREF, VREF, d6
+     - 1.6
+     - 6
+     - 1
+     - 1
+   * - Ms1
+     - ``su``, VSS, VDD (pfet)
+     - 0.5
+     - 20
+     - 1
+     - 32
+   * - Ms2, Ms4
+     - ``pgate``, ``su``, VSS; ``pcas``, ``su``, VSS
+     - 0.5
+     - 20
+     - 1
+     - 4
+   * - Ms3
+     - ``su``, ``g1``, VSS
+     - 2
+     - 8
+     - 1
      - 1
 
-Wide units keep Mn3 to Mn6 at a low current density, and a moderate length keeps the row short.
-Mn7 is left narrow because its W/L divides the ratio that sets the PTAT term, and W7 trims that
-ratio finely where the unit counts can only change it in steps.
+The design space ``circuits/ueno_vref/space.toml`` ties these sizes to 26 variables in the
+manner of Table 3 of the reference thesis. KP and KN are the mirror ratios, so Mp1, Mq1 and Mn2
+take two units for each step, and M35 and M46 are even unit counts. Series counts, the pair's
+unit count and the whole start-up branch are constants. ``lamps.space`` refuses a variable that
+would size a series count, because a new count changes the number of instances, which
+``alterparam`` cannot do. The bounds keep every unit inside the model bins and the stack units at
+W of 1 um or more.
+
+Hand calculation
+----------------
+
+The calculation follows the weak-inversion relations of Section 2.4 of the reference thesis, with
+the bulk of every nfet on VSS, so that a source voltage enters the exponent without the slope
+factor n. Where it needs a threshold, a square-law factor or the source-gate voltage of a mirror
+device, it takes the value from the operating point that the decks in ``benches/hand/`` print
+(``tt.sp`` at 27 C and 1.8 V, ``ss.sp`` and ``sf.sp`` at -40 C and 1.4 V), run with ngspice 45 from
+``benches/hand`` on the tree of commit 9ccbab0 after ``make netlist``. The same decks print every simulated figure
+quoted below. We take n = 1.4 for the nfets and 1.3 for the pfets, and UT = 25.9 mV at 27 C and
+20.1 mV at -40 C.
+
+**IM and MR1.** Mn1 carries KP IM in two units and Mn2 carries IM in 2 KN units, so their current
+densities differ by KP KN = 8. With equal gate voltages the source of Mn2 settles at
+
+.. math::
+
+   V_{sr} = U_T \ln(K_P K_N) = 53.8\ \mathrm{mV}
+
+and IM = Vsr / R. For IM = 100 nA, MR1 must be 538 kOhm. In triode with its gate on VREF,
+
+.. math::
+
+   R = \frac{N_R L_r}{W_r\, k_n' \,(V_{REF} - V_{TH} - V_{sr}/2)}
+
+With kn' = 238 uA/V² (``kn_ua``), VTH = 0.54 V and VREF = 0.79 V, the overdrive is 0.22 V and W/L
+must be about 1/28. Two units of 1 by 18 um in series (W/L = 1/36) were chosen, which gives
+678 kOhm and IM = 79 nA in the hand calculation. The deck finds Vsr = 74.8 mV, MR1 = 811 kOhm and
+IM = 92.3 nA. Mn1 sits in moderate inversion (gm/Id = 20.4 /V against 1/(n UT) = 27.6 /V), which
+raises Vsr above the weak-inversion figure, and the upper unit of MR1 carries body effect. We keep
+100 nA as the design IM, against which every bench prints ``im_ratio``.
+
+**VREF and the PTAT slope.** Equation (31) of the reference thesis reduces the stack to
+
+.. math::
+
+   V_{REF} = V_{gs4} + n U_T \ln\frac{2 S_3 S_5}{S_6 S_7}
+
+with S the number of units times W/L. S3 = S5 = 16, S6 = 2.67 and S7 = 0.267, so the ratio is 720
+and its logarithm 6.58. The PTAT term is 238 mV at 27 C, with a slope of n (k/q) ln 720 =
+794 uV/K. With Vgs4 = 0.503 V from the deck, VREF is 0.741 V in the hand calculation and
+0.786 V in the deck. Mn7 carries IM in one narrow unit and is in moderate inversion (gm/Id =
+20.7 /V), which the weak-inversion relation leaves out.
+
+IM is not constant over temperature, because MR1 follows VREF - VTH and the mobility. At tt it rises
+from 87.0 nA at -40 C to 103.8 nA at 125 C (the schematic results below), where the first check of
+the stack held IM constant, so W7 was trimmed again on the real IM. The deck
+``benches/hand/trim_w7.sp`` sweeps temperature at tt for several widths of Mn7 through
+``alterparam`` on the parametric netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W7 (um)
+     - Box TC at tt (ppm/C)
+     - Mean VREF (V)
+   * - 1.09
+     - 103.9
+     - 0.8235
+   * - 1.4
+     - 62.3
+     - 0.7998
+   * - 1.5
+     - 51.6
+     - 0.7936
+   * - 1.6
+     - 41.9
+     - 0.7880
+   * - 1.7
+     - 46.2
+     - 0.7828
+   * - 1.8
+     - 52.0
+     - 0.7780
+   * - 2.0
+     - 64.8
+     - 0.7693
+
+At W7 = 1.6 um VREF is equal at both ends of the sweep and lowest near 27 C, so the 41.9 ppm/C
+that remains is curvature.
+
+**The pcas margin.** Each cascode runs at the current density of its mirror device and sees a
+reverse body bias equal to the source-drain voltage Vsd,p of that device, so its source-gate
+voltage is about Vsg,p + (n - 1) Vsd,p, and
+
+.. math::
+
+   V_{sd,p} = \frac{V_{sg9} - V_{sg,p}}{n_p}
+
+Mq9, 0.42 by 8 um at IM, is in strong inversion, so Vsg9 = VT9 + sqrt(2 IM / (kp' S9)), with kp'
+from the deck (``kp_ua``). Vsg,p is the deck's value for Mp2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VT9 (V)
+     - kp' (uA/V²)
+     - Vsg9 hand (V)
+     - Vsg9 deck (V)
+     - Vsg,p deck (V)
+     - Vsd,p hand (mV)
+     - Vsd,p deck (mV)
+   * - tt, 27 C, 1.8 V
+     - 0.900
+     - 60.9
+     - 1.141
+     - 1.121
+     - 0.843
+     - 229
+     - 221
+   * - ss, -40 C, 1.4 V
+     - 0.961
+     - 62.0
+     - 1.180
+     - 1.173
+     - 0.998
+     - 140
+     - 139
+   * - sf, -40 C, 1.4 V
+     - 1.039
+     - 72.4
+     - 1.252
+     - 1.233
+     - 1.034
+     - 168
+     - 159
+
+**Headroom at 1.4 V and -40 C.** Each condition must leave at least 4 UT = 80.4 mV. The amplifier's
+tail sits at the voltage that sets the current densities of Mn1 and Mn11 apart, since both have
+their gates on ``g1`` and Mn11 has its source on the tail. Mn1 carries IM in each 2 by 8 um unit,
+and each side of the pair carries IM/8 in four 10 by 1 um units, a density ratio of 1280, so
+
+.. math::
+
+   V_{ds12} = V_{tail} = U_T \ln 1280 = 144\ \mathrm{mV}
+
+``pgate`` sits at VDD - Vsg,p and ``pcas`` at VDD - Vsg9. The hand figures take VREF and Vsg,p from
+the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Expression
+     - ss hand (mV)
+     - ss deck (mV)
+     - sf hand (mV)
+     - sf deck (mV)
+   * - mirror devices
+     - Vsd,p
+     - 140
+     - 139
+     - 168
+     - 159
+   * - cascode into VREF
+     - VDD - Vsd,p - VREF
+     - 454
+     - 455
+     - 470
+     - 479
+   * - Mn11
+     - ``pgate`` - Vtail
+     - 258
+     - 234
+     - 222
+     - 210
+   * - Mn12
+     - Vtail
+     - 144
+     - 167
+     - 144
+     - 156
+   * - Mn13
+     - ``pcas``
+     - 220
+     - 227
+     - 148
+     - 167
+
+Every condition holds with at least 58 mV to spare, the least being the mirror devices on ss. Mn4
+and Mn6 of the stack run with a drain-source voltage of only a few UT, set by the differences of
+the stack's gate-source voltages. This is a property of the Ueno stack and not a headroom condition
+of the supply.
+
+Schematic results
+-----------------
+
+The DC benches in ``benches/`` (``tc``, ``line``, ``supply`` and ``mc``) each load VREF with
+1 pF and IBIAS with a diode-connected nfet of 2 by 2 um, and print ``im_ratio``, the IBIAS current
+over the design IM of 100 nA. ``tc`` prints it at the operating point and again at the least and
+greatest current of its temperature sweep. A figure that cannot be computed ends the run with an
+error instead of a number. The table holds the worst value of each row from
+``signoff run signoff/ueno_vref.toml`` on the schematic, run on the tree of commit 9ccbab0. The
+block has no layout yet, so every row below is met on the schematic and still open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Worst value
+     - Where
+     - Limit
+     - Margin
+   * - tc
+     - ``tc.tc_ppm``
+     - 44.97 ppm/C
+     - sf
+     - at most 60 ppm/C
+     - 15.0 ppm/C
+   * - line
+     - ``line.rl_ppm``
+     - 11.22 ppm/V
+     - fs, 125 C
+     - at most 1000 ppm/V
+     - 989 ppm/V
+   * - supply
+     - ``supply.idd_ua``
+     - 0.779 uA
+     - tt, 27 C, 1.8 V
+     - at most 2 uA
+     - 1.22 uA
+   * - mismatch
+     - ``mc.vref``, sigma/mean
+     - 0.0089
+     - 40 samples at tt
+     - at most 0.03
+     - 0.021
+   * - line_mismatch
+     - ``line.rl_ppm``
+     - 22.98 ppm/V
+     - sample 39 at tt, -40 C
+     - at most 1000 ppm/V
+     - 977 ppm/V
+   * - core_current
+     - ``tc.im_ratio``
+     - 0.792
+     - ss, least of the sweep (-40 C)
+     - 0.5 to 2
+     - 0.29
+
+The startup and zero_current rows have no bench yet, and the area row waits for the layout.
+
+The TC is set by curvature at every corner, since VREF ends the sweep near where it started.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tc_ppm
+     - Mean VREF (V)
+     - im_ratio at 27 C
+   * - tt
+     - 41.92
+     - 0.7880
+     - 0.923
+   * - ss
+     - 39.47
+     - 0.8019
+     - 0.847
+   * - ff
+     - 44.24
+     - 0.7740
+     - 1.000
+   * - sf
+     - 44.97
+     - 0.7586
+     - 0.942
+   * - fs
+     - 39.24
+     - 0.8174
+     - 0.903
+
+The line regulation stays below 12 ppm/V at every corner and temperature, because every mirror
+device sees the same source-drain voltage through its cascode. On the 40 mismatch samples it
+rises to 23 ppm/V at -40 C and 12.7 ppm/V at 27 C. The core current at tt moves from 87.0 nA at
+-40 C to 103.8 nA at 125 C (``im_ratio`` of ``line`` at each temperature). A plain operating
+point converges to the design point at every corner, at -40, 27 and 125 C and at 1.4, 1.8 and
+2.0 V.
 
 Stack cell
 ----------
@@ -85,7 +470,8 @@ that appear on both sides are joined by met1 bars at the left end, and both VSS 
 the ring. The dummies have gate, source and drain on VSS. The layout and the netlist
 ``views/ueno_vref_stack.spice`` are both generated from ``sized.toml``, by ``make layout`` and
 ``make netlist``. At commit 09ae985, ``signoff run signoff/ueno_vref.toml`` passed drc, lvs
-and pex on the cell and gave ``ueno_vref_stack.area_um2`` = 3706.2 um2.
+and pex on the cell and gave ``ueno_vref_stack.area_um2`` = 3706.2 um2. The run on the tree of
+commit 9ccbab0, with Mn7 widened to 1.6 um, passed them again with the same area.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +491,12 @@ and pex on the cell and gave ``ueno_vref_stack.area_um2`` = 3706.2 um2.
    * - VSS
      - source of Mn4, the dummies and the p-tap ring
 
-Hand calculation
-----------------
+Stack on ideal current sources
+------------------------------
+
+Before the current source existed, the stack was sized and checked alone, fed by ideal current
+sources. Mn7 was then 1.09 um wide, and the figures below are for that width.
+
 
 In weak inversion, equation (31) of Section 2.4 reduces the stack to one gate-source voltage and a
 PTAT term, with S the number of units times W/L.
@@ -115,7 +505,7 @@ PTAT term, with S the number of units times W/L.
 
    V_{REF} = V_{gs4} + n U_T \ln\frac{2 S_3 S_5}{S_6 S_7}
 
-We take IM = 100 nA, T2 = 27 C, UT = 25.9 mV and n = 1.4. The sizes above give S3 = S5 = 16,
+We take IM = 100 nA, T2 = 27 C, UT = 25.9 mV and n = 1.4. The sizes give S3 = S5 = 16,
 S6 = 2.67 and S7 = 0.182, so the ratio 2 S3 S5 / (S6 S7) = 2 M35² Wv / (M46 W7) is 1057 and its
 logarithm is 6.96. The PTAT term is then n UT ln(1057) = 252 mV at 27 C, and its slope is
 n (k/q) ln(1057) = 0.84 mV/K.
@@ -132,13 +522,10 @@ VREF follows as Vgs4 + 252 mV = 0.76 V. The design target of 0.6 V cannot be met
 By equation (37), VREF at zero slope is VTH(T2) - KT, which is 0.84 V for these units and is set
 by the technology rather than by the sizes.
 
-Check in ngspice
-----------------
 
-The deck ``benches/stack_ideal.sp`` holds the five kit instances with the sizes above, at tt, fed
+The deck ``benches/stack_ideal.sp`` holds the five kit instances with these sizes, at tt, fed
 by ideal current sources of IM = 100 nA into d3, d5 and VREF. IM is held constant over
-temperature, because the self-biased source that sets it in the reference is not built yet, and
-the full reference has not been simulated. The deck runs an operating point at 27 C and a DC sweep
+temperature. The deck runs an operating point at 27 C and a DC sweep
 of temperature from -40 to 125 C in 5 C steps. TC follows the box method with the mean of VREF
 over the sweep in the denominator. The figures below were printed by ngspice 45 when the deck was
 run from the repository root at commit 09ae985.
@@ -200,7 +587,7 @@ is one reason why the deck places VREF above the hand figure.
 The same deck also sweeps with IM proportional to absolute temperature and equal to 100 nA at
 27 C. TC then rises to 256.5 ppm/C (``tc_ppm_im_ptat``) and VREF climbs by 210 uV/K
 (``vref_slope_uvk_im_ptat``). The TC of the reference therefore depends on how the IM of the
-self-biased source varies with temperature, and W7 has to be set again once that source is built.
+self-biased source varies with temperature, which is why W7 was trimmed again on the whole block.
 
 Fault mn4_w_halved
 ------------------
@@ -231,25 +618,30 @@ the sweep that the deck writes and holds the shift within half and one and a hal
 figure. The deck finds about three quarters of the estimate. The estimate leaves out that the threshold of
 the kit model and its temperature coefficient depend on W, and a 4 um unit falls in a different
 model bin from an 8 um unit. With the fault, the TC of the stack lies above the 60 ppm/C limit of
-``spec:tc``.
+``spec:tc``. On the whole block the fault is entered in ``signoff/ueno_vref.toml`` and built
+with ``make netlist layout``. In the run on the tree of commit 9ccbab0 it was caught by
+``spec:tc/schematic``, with TC from 102 to 113.7 ppm/C over the five corners against 39.2 to
+45.0 ppm/C without it.
 
-Conditions for the parts still to be built
-------------------------------------------
+Notes on the kit
+----------------
 
-Two cases found by reading the plan bind the current source, the start-up branch and their
-benches. Neither has been simulated, since the whole block is not built yet, and each stands as a
-row of ``signoff/pending`` until a bench shows it met.
+At the ss corner, nfet_01v8 and pfet_01v8 units 0.42 um wide and 18 um or more long stop ngspice
+in the model's parameter check (negative Pclm), while the same lengths at 0.5 um, and 0.42 um at
+16 um or less, load at every corner. The long units of the block are therefore 0.5 um wide, or at
+most 16 um long where they are 0.42 um wide. The test rows of the device generator hold 0.42 by
+20 um units, which are drawn and signed off but never simulated.
 
-The first concerns offset. The amplifier holds ``g1`` and ``d2`` equal, and the cascodes Mn8 and Mn9
-sit between those nodes and the mirrors. A few millivolts of mismatch in Mn8 and Mn9 or in the
-input pair can then only be absorbed by the output resistance of Mp2 and Mn9, which moves the
-drain of Mp2 by most of a volt. At 1.4 V that drives Mp2 into triode for one sign of the offset,
-and VREF then follows the supply. The current source must therefore keep Mp2 saturated at 1.4 V
-with the offset of the mismatch samples, and the line bench is also run on those samples. Removing
-Mn8 and Mn9, so that the amplifier equalises the mirror drains, is the first fix to try.
+Open conditions
+---------------
 
-The second concerns the low end of the supply. At 1.4 V the pull-up Ms1 has roughly a fifth of the
-overdrive that it has at 1.8 V, so the start-up may release the loop late or not at all. The
-benches ``startup`` and ``dcstart`` therefore run with final supplies of 1.4, 1.8 and 2.0 V, at
-every corner and at -40, 27 and 125 C, against the same limits, and ``dcstart`` judges every point
-of its sweep above 1.4 V and not only the last.
+The case S1 of the second reading of the plan is answered by the topology: the amplifier
+equalises the mirror drains, so no node of the current source lies outside the loop, and the row
+``line_mismatch`` runs the line bench on the mismatch samples.
+
+The case S2 concerns the low end of the supply. At 1.4 V the pull-up Ms1 has roughly a fifth of
+the overdrive that it has at 1.8 V, so the start-up may release the loop late or not at all. The
+benches ``startup`` and ``dcstart`` will therefore run with final supplies of 1.4, 1.8 and 2.0 V,
+at every corner and at -40, 27 and 125 C, against the same limits, and ``dcstart`` will judge
+every point of its sweep above 1.4 V and not only the last. Neither bench is built yet, and the
+case stays a listed miss in ``signoff/pending``.
