@@ -7,13 +7,17 @@ import jinja2
 from . import sized
 
 
-def size(device):
+def instance(device, w, l, units):
     """Instance parameters of a kit primitive; parallel units as m with an equal mult."""
-    parts = [f"w={device.w * device.fingers:g}", f"l={device.l:g}"]
+    parts = [f"w={w}", f"l={l}"]
     if device.fingers > 1:
         parts.append(f"nf={device.fingers}")
-    parts += [f"m={device.units}", f"mult={device.units}"]
+    parts += [f"m={units}", f"mult={units}"]
     return " ".join(parts)
+
+
+def size(device):
+    return instance(device, f"{device.w * device.fingers:g}", f"{device.l:g}", device.units)
 
 
 def names(device):
@@ -26,11 +30,7 @@ def size_parameters(device):
     """Instance parameters that refer to the subcircuit's own parameters."""
     name = names(device)
     width = f"{{{name['w']}*{device.fingers}}}" if device.fingers > 1 else f"{{{name['w']}}}"
-    parts = [f"w={width}", f"l={{{name['l']}}}"]
-    if device.fingers > 1:
-        parts.append(f"nf={device.fingers}")
-    parts += [f"m={{{name['units']}}}", f"mult={{{name['units']}}}"]
-    return " ".join(parts)
+    return instance(device, width, f"{{{name['l']}}}", f"{{{name['units']}}}")
 
 
 def defaults(devices):

@@ -54,14 +54,17 @@ class Space:
     def names(self):
         return list(self.variables)
 
+    def same_names(self, expected, given, missing_words, unknown_words):
+        missing = [name for name in expected if name not in given]
+        if missing:
+            raise SpaceError(f"{self.path}: {missing_words} {', '.join(missing)}")
+        unknown = [name for name in given if name not in expected]
+        if unknown:
+            raise SpaceError(f"{self.path}: {unknown_words} {', '.join(unknown)}")
+
     def check(self, values):
         """Refuse a set of values that misses a variable or leaves its bounds."""
-        missing = [name for name in self.variables if name not in values]
-        if missing:
-            raise SpaceError(f"{self.path}: no value for {', '.join(missing)}")
-        unknown = [name for name in values if name not in self.variables]
-        if unknown:
-            raise SpaceError(f"{self.path}: no variable named {', '.join(unknown)}")
+        self.same_names(self.variables, values, "no value for", "no variable named")
         for name, variable in self.variables.items():
             value = values[name]
             where = f"{self.path}: {name} = {value!r}"
@@ -121,12 +124,7 @@ class Space:
         Tied devices must agree, except those named in differ, which are left out of the
         reading wherever another device of the tie remains.
         """
-        missing = [name for name in self.devices if name not in devices]
-        if missing:
-            raise SpaceError(f"{self.path}: the design has no entry for {', '.join(missing)}")
-        unknown = [name for name in devices if name not in self.devices]
-        if unknown:
-            raise SpaceError(f"{self.path}: the space has no device {', '.join(unknown)}")
+        self.same_names(self.devices, devices, "the design has no entry for", "the space has no device")
 
         # constants
         for name, constants in self.devices.items():

@@ -2,7 +2,7 @@
 
 LAMPS (Layout-Aware Metaheuristic Parameter Sizer) sizes micropower bias blocks on the SKY130 process and carries the chosen design through layout, extraction and sign-off. Its first block is `ueno_vref`, a Ueno-type all-MOS subthreshold voltage reference after "Metaheuristic algorithms for the design and optimisation of voltage reference sources" (Fattore, 2014), Section 2.4. The second is the cascoded unit cell of a 6-bit current-steering DAC, `dac6`.
 
-The first cell built is `ueno_vref_stack`, the stack Mn3 to Mn7 that forms VREF. Its netlist and its layout are both generated from `circuits/ueno_vref/sized.toml`. Two test rows, `mos_bins_nfet` and `mos_bins_pfet`, hold units at the edges of the model bins and are signed off with the stack, so that the device generator is checked for both kinds of transistor.
+The reference is built at schematic level: its netlist `views/ueno_vref.spice` is generated from the template `circuits/ueno_vref/block.sp.j2` and the hand-sized design `circuits/ueno_vref/sized.toml`, and the DC benches in `benches/` measure it at every corner. `doc/ueno_vref.rst` holds its hand calculation and results. The first cell laid out is `ueno_vref_stack`, the stack Mn3 to Mn7 that forms VREF, whose netlist and layout are generated from the same sized design. Two test rows, `mos_bins_nfet` and `mos_bins_pfet`, hold units at the edges of the model bins and are signed off with the stack, so that the device generator is checked for both kinds of transistor.
 
 ## Set-up and tests
 
@@ -12,12 +12,12 @@ The test command is
 
     make test
 
-It makes the virtual environment, runs pytest, builds the netlist and the layout from source, prints `signoff/pending` and runs `signoff run signoff/ueno_vref.toml` whole. The sizing job, `make size`, does not exist yet.
+It makes the virtual environment, builds the netlists, runs pytest, builds the layouts from source, prints `signoff/pending` and runs `signoff run signoff/ueno_vref.toml` whole. The sizing job, `make size`, does not exist yet.
 
 | Target | Does |
 |---|---|
 | `make venv` | virtual environment in `.venv` from `pyproject.toml` |
-| `make netlist` | the netlists in `build/views/` from their templates and sized designs |
+| `make netlist` | the netlists in `build/views/` from their templates and sized designs, with a parametric netlist of the block for `alterparam` |
 | `make layout` | the layouts in `build/gds/` |
 | `make views` | copies the built netlists over the committed views in `views/` |
 | `make test` | pytest, the builds, `signoff/pending` and the sign-off run |
@@ -26,8 +26,9 @@ It makes the virtual environment, runs pytest, builds the netlist and the layout
 
 | Path | Holds |
 |---|---|
-| `lamps/` | the package: `layout` (device, row, ring, stack and test-row generators), `netlist`, `sized` |
-| `circuits/ueno_vref/` | the sized design and the netlist template of the stack |
+| `lamps/` | the package: `layout` (device, row, ring, stack and test-row generators), `netlist`, `sized`, `space` |
+| `circuits/ueno_vref/` | the design space, the sized design and the netlist templates of the block and the stack |
+| `benches/` | the benches that signoff runs, and in `hand/` the decks behind the hand calculation |
 | `circuits/mos_bins/` | the sizes and the netlist template of the test rows |
 | `views/` | committed netlist views, generated |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
