@@ -456,9 +456,10 @@ The TC is set by curvature at every corner, since VREF ends the sweep near where
 The line regulation stays below 12 ppm/V at every corner and temperature, because every mirror
 device sees the same source-drain voltage through its cascode. On the 40 mismatch samples it
 rises to 23 ppm/V at -40 C and 12.7 ppm/V at 27 C. The core current at tt moves from 87.0 nA at
--40 C to 103.8 nA at 125 C (``im_ratio`` of ``line`` at each temperature). A plain operating
-point converges to the design point at every corner, at -40, 27 and 125 C and at 1.4, 1.8 and
-2.0 V.
+-40 C to 103.8 nA at 125 C (``im_ratio`` of ``line`` at each temperature). Every bench starts
+from a plain operating point, which reached the design point in every run above: at every corner
+at 27 C and 1.8 V, at -40 and 125 C in the line bench, and at 1.4 V and -40 C on ss and sf in the
+hand decks.
 
 Stack cell
 ----------
