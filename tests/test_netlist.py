@@ -49,3 +49,27 @@ def test_command_line_names_the_missing_device(root, cases, tmp_path):
     )
     assert result.returncode == 2 and "Mn3" in result.stderr
     assert not output.exists()
+
+
+BLOCK = "circuits/ueno_vref/block.sp.j2"
+
+
+def test_block_repeats_series_units_and_pairs_m_with_mult(root, sized_path):
+    text = netlist.render(root / BLOCK, sized_path)
+    devices = sized.load(sized_path)
+    lines = instances(text)
+    for name, device in devices.items():
+        units = [line for line in lines if re.fullmatch(rf"X{name}(_\d+)?", line[0])]
+        assert len(units) == device.stack, name
+    for line in lines:
+        params = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in line if "=" in word)
+        assert params["m"] == params["mult"]
+
+
+def test_parametric_block_refers_to_its_own_defaults(root, sized_path):
+    text = netlist.render(root / BLOCK, sized_path, parameters=True)
+    header = " ".join(line[2:] for line in text.splitlines() if line.startswith("+ "))
+    defaults = dict(word.split("=") for word in header.split())
+    assert defaults["mn7_w"] == "1.6" and defaults["mr1_units"] == "1"
+    line = next(line for line in instances(text) if line[0] == "XMR1_2")
+    assert line[6:] == ["w={mr1_w}", "l={mr1_l}", "m={mr1_units}", "mult={mr1_units}"]

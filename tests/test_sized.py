@@ -25,6 +25,9 @@ def test_design_loads_with_every_stack_device(sized_path):
         ("sized_bad_count.toml", "not a count"),
         ("sized_unknown_key.toml", "unknown keys width"),
         ("sized_nokit.toml", "unknown model"),
+        ("sized_capacitor_small.toml", "below the least side"),
+        ("sized_capacitor_stack.toml", "neither fingers nor a series stack"),
+        ("sized_no_stack.toml", "stack = 0 is not a count"),
     ],
 )
 def test_bad_designs_fail_clearly(cases, case, words):
@@ -47,3 +50,15 @@ def test_command_line_refuses_a_garbled_design(root, cases, tmp_path):
     assert result.returncode == 2
     assert "not valid TOML" in result.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def test_block_devices_carry_their_series_counts(sized_path):
+    devices = sized.load(sized_path)
+    assert devices["MR1"].stack == 2 and devices["Mn1"].stack == 1
+    assert devices["Cc"].w == devices["Cc"].l == 25.0
+
+
+def test_capacitor_at_its_least_side_loads(tmp_path):
+    design = tmp_path / "sized.toml"
+    design.write_text('[Cc]\nmodel = "cap_mim_m3_1"\nw = 1.0\nl = 1.0\nunits = 1\n')
+    assert sized.load(design)["Cc"].w == 1.0
