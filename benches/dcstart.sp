@@ -1,9 +1,11 @@
 ueno_vref start-up on a DC supply sweep from 0 V, each point started from the last
-.param im_design=100n supply_step=10m judged_from=1.4 op_floor=0.1
-.csparam im_design={im_design} supply={vdd} supply_step={supply_step} judged_from={judged_from} op_floor={op_floor}
+.param im_design=100n supply_step=10m ramp_time=1 judged_from=1.4 op_floor=0.1
+.csparam im_design={im_design} supply={vdd} supply_step={supply_step} ramp_time={ramp_time}
+.csparam judged_from={judged_from} op_floor={op_floor}
 
 * Supply and loads
-VDD VDD 0 {vdd}
+* The DC value serves the sweep and the operating points, and the ramp serves the retry alone.
+VDD VDD 0 DC {vdd} PWL(0 0 {ramp_time} {vdd})
 XDUT VDD 0 VREF IBIAS ueno_vref
 CLOAD VREF 0 1p
 VIBIAS IBIAS ibias_load 0
@@ -38,6 +40,27 @@ end
 * the default of 50, because every step of gmin stepping in the operating points below also runs up to it.
 option itl2=10000
 dc vdd 0 $&supply $&supply_step
+
+* Retry on a slow ramp
+* At the turn-on of the core VREF can jump by half a volt within one step, and Newton then fails to reach the
+* new state from the point before it, at some steps and not at others. The retry follows the supply instead on
+* a ramp from 0 V, each time point started from the last, so slow that the block stays in its DC state. The
+* ramp is read on the supply_step grid, so the judged points and their operating points stay the same. At the
+* default reltol of 1e-3 the ramp left VREF up to 0.26 % off its operating point, at 1e-4 0.02 %.
+if vecmax(v(hold)) > 0.1
+  let step_mv = supply_step * 1e3
+  echo "dcstart: a point of the $&step_mv mV sweep was solved afresh, following the supply again on a ramp of $&ramp_time s"
+  let ramp_step = ramp_time * supply_step / supply
+  option reltol=1e-4
+  tran $&ramp_step $&ramp_time 0 $&ramp_step uic
+  option reltol=1e-3
+  let ramp_end = time[length(time) - 1]
+  if ramp_end < ramp_time * 0.999999
+    echo "Error: the ramp of the retry stopped at $&ramp_end s, before its end at $&ramp_time s"
+    quit 1
+  end
+  linearize v(vdd) v(vref) i(vibias) v(hold)
+end
 option itl2=50
 set sweep = $curplot
 if $?behaviour

@@ -6,23 +6,57 @@ import tomllib
 import pytest
 
 CONFIG = "tests/cases/dcstart.toml"
+BLOCK = "signoff/ueno_vref.toml"
 
 # The low state of the held node in the stand-ins lies exp(-25) of the supply above 0 V, since its sigmoid is
 # centred on 0.5 V with a width of 20 mV, and its high state as far below the supply.
 HELD_LOW = math.exp(-25)
 
 
-def simulate(root, folder, bench, block, *at):
-    """Runs a bench on a stand-in at tt, and returns signoff's result and the log of each run by its folder."""
+RETRIED = "dcstart: a point of the 10 mV sweep was solved afresh, following the supply again on a ramp of 1 s"
+
+
+def runs(root, result, bench):
+    """The folder of each run of a bench, by its name."""
+    folders = re.findall(r"runs in (\S+)", result.stdout)
+    assert len(folders) == 1, result.stdout + result.stderr
+    return {run.name: run for run in (root / folders[0] / bench).iterdir()}
+
+
+def simulate_runs(root, folder, bench, block, *at):
+    """Runs a bench on a stand-in at tt, and returns signoff's result and the folder of each run."""
     result = subprocess.run(
         ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", "tt", "-j", "2",
          "-D", f"block={block}", "--out", str(folder), *(f"--at={item}" for item in at)],
         cwd=root, capture_output=True, text=True,
     )
-    folders = re.findall(r"runs in (\S+)", result.stdout)
-    assert len(folders) == 1, result.stdout + result.stderr
-    logs = {run.name: (run / "run.log").read_text() for run in (root / folders[0] / bench).iterdir()}
-    return result, logs
+    return result, runs(root, result, bench)
+
+
+def simulate(root, folder, bench, block, *at):
+    """Runs a bench on a stand-in at tt, and returns signoff's result and the log of each run by its folder."""
+    result, folders = simulate_runs(root, folder, bench, block, *at)
+    return result, {name: (run / "run.log").read_text() for name, run in folders.items()}
+
+
+def simulate_block(root, folder, *options):
+    """Runs dcstart on the schematic of the block, and returns signoff's result and the folder of each run."""
+    result = subprocess.run(
+        ["signoff", "sim", BLOCK, "dcstart", "--schematic", "-j", "2", "--out", str(folder), *options],
+        cwd=root, capture_output=True, text=True,
+    )
+    return result, runs(root, result, "dcstart")
+
+
+def judged_supplies(run):
+    """The supplies of the judged points, from the ratio file of a run of dcstart."""
+    lines = (run / "dcstart_ratio.txt").read_text().splitlines()
+    assert lines[0].split()[0] == "supply_judged"
+    return [float(line.split()[0]) for line in lines[1:]]
+
+
+def sweep_length(run):
+    return len((run / "dcstart_sweep.txt").read_text().splitlines()) - 1
 
 
 def printed(log, name):
@@ -80,6 +114,7 @@ def test_block_without_zero_state_by_hand(root, tmp_path):
     log = only_log(logs)
     assert ratios(log) == [pytest.approx(1, abs=1e-9)] * 2
     assert im_ratio(log) == pytest.approx(1, abs=1e-9)
+    assert "following the supply again" not in log
     assert verdict(result, "zero_current") == "met"
     assert verdict(result, "zero_current_high") == "met"
 
@@ -138,13 +173,67 @@ def test_ratio_just_past_each_limit(root, tmp_path, block, ratio, low, high):
     assert verdict(result, "zero_current_high") == high
 
 
+# Retry on a ramp
+
+def test_steep_block_is_followed_on_the_ramp_and_judged_on_the_same_grid(root, tmp_path):
+    # The stand-in's node jumps 2 V at 1.205 V, which the 10 mV sweep solves afresh and the ramp carries over in
+    # about 2 ms. VREF carries 1 mV for each volt of the node, so the ratio is 1 to 1e-5.
+    plain, plain_runs = simulate_runs(root, tmp_path / "plain", "dcstart", "dcstart_divider.spice", "vdd=1.8")
+    steep, steep_runs = simulate_runs(root, tmp_path / "steep", "dcstart", "dcstart_steep.spice", "vdd=1.8")
+    assert plain.returncode == 0, plain.stdout + plain.stderr
+    assert steep.returncode == 0, steep.stdout + steep.stderr
+    (plain_run,), (steep_run,) = plain_runs.values(), steep_runs.values()
+    log = (steep_run / "run.log").read_text()
+    assert log.count(RETRIED) == 1
+    assert "following the supply again" not in (plain_run / "run.log").read_text()
+    assert sweep_length(plain_run) == sweep_length(steep_run) == 181
+    assert ratios(log) == [pytest.approx(1, abs=1e-5)] * 2
+    assert im_ratio(log) == pytest.approx(1, abs=1e-9)
+
+    supplies = judged_supplies(plain_run)
+    assert supplies == pytest.approx([1.4 + 0.01 * k for k in range(41)], abs=1e-9)
+    assert judged_supplies(steep_run) == pytest.approx(supplies, abs=1e-5)
+
+
+def test_block_that_no_ramp_can_follow_fails(root, tmp_path):
+    # The stand-in's node has no capacitance, so the ramp stops at its jump as the sweep did.
+    result, logs = simulate(root, tmp_path, "dcstart", "dcstart_restart.spice", "vdd=1.8")
+    log = only_log(logs)
+    assert result.returncode != 0
+    assert log.count(RETRIED) == 1
+    assert "Timestep too small" in log
+    assert log.index(RETRIED) < log.index("Timestep too small") < log.index("Error: the ramp of the retry stopped")
+    assert "vref_ratio =" not in log
+
+
+# Retry on the block
+
+def test_mismatch_sample_that_needed_the_retry_says_so(root, tmp_path):
+    # At ss, 125 C and 1.4 V the 10 mV sweep of the third mismatch sample crosses the turn-on of the core, where
+    # VREF jumps from about 0.2 to 0.7 V within one step, and Newton gives up on that point. The nominal die and
+    # the first two samples are swept without a retry.
+    result, folders = simulate_block(
+        root, tmp_path, "--corner", "ss", "--at", "temp=125", "--at", "vdd=1.4", "--samples", "3"
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    logs = {name: (run / "run.log").read_text() for name, run in folders.items()}
+    nominal = "ss_temp_125.0_vdd_1.4"
+    assert sorted(logs) == [nominal] + [f"{nominal}_sample_{k}" for k in range(1, 4)]
+    assert {name for name, log in logs.items() if RETRIED in log} == {f"{nominal}_sample_3"}
+    for name, log in logs.items():
+        assert log.count("following the supply again") == log.count(RETRIED) <= 1, name
+        assert ratios(log) == [pytest.approx(1, abs=3e-3)] * 2, name
+    supplies = judged_supplies(folders[nominal])
+    assert judged_supplies(folders[f"{nominal}_sample_3"]) == pytest.approx(supplies, abs=1e-5)
+
+
 # Runs that must fail
 
 @pytest.mark.parametrize("block, at, message", [
     ("dcstart_op_zero.spice", "vdd=1.8", "the operating point at 1.4 V is in the zero-current state"),
     ("dcstart_negative.spice", "vdd=1.8", "VREF at the operating point at 1.4 V is not a positive number"),
     ("dcstart_stuck.spice", "vdd=1.8", "the sweep to 1.8 V stopped early"),
-    ("dcstart_restart.spice", "vdd=1.8", "a point of the sweep was solved afresh"),
+    ("dcstart_restart.spice", "vdd=1.8", "the ramp of the retry stopped at 0.668474 s, before its end at 1 s"),
     ("dcstart_divider.spice", "vdd=1.2", "no point of the sweep to 1.2 V lies at or above 1.4 V"),
 ])
 def test_run_without_a_valid_ratio_fails(root, tmp_path, block, at, message):
