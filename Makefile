@@ -59,6 +59,7 @@ region: netlist
 
 signoff: netlist layout
 	signoff run signoff/ueno_vref.toml -v
+	signoff run signoff/ueno_vref_crossing.toml -v
 
 pending:
 	@echo "signoff/pending:"

@@ -46,7 +46,7 @@ dc vdd 0 $&supply $&supply_step
 * new state from the point before it, at some steps and not at others. The retry follows the supply instead on
 * a ramp from 0 V, each time point started from the last, so slow that the block stays in its DC state. The
 * ramp is read on the supply_step grid, so the judged points and their operating points stay the same. At the
-* default reltol of 1e-3 the ramp left VREF up to 0.26 % off its operating point, at 1e-4 0.02 %.
+* default reltol of 1e-3 the ramp left VREF of one sample 0.26 % off its operating point, at 1e-4 0.02 %.
 if vecmax(v(hold)) > 0.1
   let step_mv = supply_step * 1e3
   echo "dcstart: a point of the $&step_mv mV sweep was solved afresh, following the supply again on a ramp of $&ramp_time s"

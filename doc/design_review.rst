@@ -96,7 +96,8 @@ Cases from a second reading
 
 Two further cases came from a second reading of the plan and the specification. Both hold for the
 plan as written. They were found by reasoning. S1 is now answered in the schematic and measured by
-``line_mismatch`` and ``region``. S2 is simulated by the start-up benches, and its row stays open with its figure.
+``line_mismatch`` and ``region``. S2 is simulated by the start-up benches, and its rows are met on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +124,7 @@ plan as written. They were found by reasoning. S1 is now answered in the schemat
        and temperature, and ``dcstart`` judges every point above 1.4 V.
      - The own rows ``startup_supply`` and ``zero_current_supply`` run ``startup`` and ``dcstart``
        at 1.4 and 2.0 V at every corner and temperature, and ``dcstart`` judges every point from
-       1.4 V. Every start ends at the design point, but seven of 60 starts settle after 200 us,
-       and ``startup_supply`` stays open in ``signoff/pending`` with that figure.
+       1.4 V. Every start ends at the design point within 70.4 us on the schematic.
 
 Review of the changed current source
 ------------------------------------
@@ -154,8 +154,8 @@ the cascodes on the PMOS side. The plan was changed for each.
        near 1 and the loop gain tends to (1 + h) gm_a / gm_eff.
      - A nulling device Mz of 3 / gm_eff or more, or (1 + h) gm_a at most gm_eff / 2, and the
        stability bench at 1.4 and 2.0 V.
-     - The second way: the tail is four units in series. ``make stability`` finds at least 68.8
-       degrees at all 45 points.
+     - The second way: the tail is four units in series. ``make stability`` finds at least 55.8
+       degrees at all 45 points with Cc of 15 by 15 um.
    * - R13
      - In the latch VREF sits near VDD, so a one-sided ``vref_ratio`` and a settled ``t99_us`` pass
        it.
@@ -171,3 +171,59 @@ the cascodes on the PMOS side. The plan was changed for each.
      - Cc is a cap_mim_m3_1, and its area is in the area model.
      - ``circuits/ueno_vref/block.sp.j2`` draws Cc as ``sky130_fd_pr__cap_mim_m3_1``, and
        ``tests/test_area.py`` counts its plate in the footprint.
+
+Review after the schematic
+--------------------------
+
+The findings R15 to R27 come from simulations of the landed schematic at the crossings of the
+specification's ranges and on fresh mismatch draws, and from a reading of the plan's changes. The
+start-up findings are answered here. R17 to R22 and R25, R26 concern the sizing tool and are not
+answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - Start-up meets 200 us only on the nominal die. It misses on mismatch samples at sf, 27 C,
+       1.8 V and at ff, 125 C, 2.0 V, and with Cc high at ss, 27 C, 1.4 V.
+     - The kick capacitor Ck from VDD to ``su``, Ms3 of two units that discharges it once IM flows,
+       the clamp Ms5 from ``d2`` to ``g1`` and Cc of 15 by 15 um, to a design target of 100 us.
+     - ``startup``, ``startup_supply``, the rows ``startup_mismatch_ss`` and
+       ``startup_mismatch_fs`` on 20 samples at the two slowest points of the nominal die, and
+       ``startup_crossing``, all met on the schematic within 77.8 us. ``make stability`` keeps
+       55.8 degrees. The hand calculation and the branches tried are in ``doc/ueno_vref.rst``.
+   * - R16
+     - ``dcstart`` voids its runs on mismatch samples with a point of the sweep solved afresh at
+       the turn-on.
+     - The deck follows the supply again on a 1 s ramp from 0 V where a point was solved afresh,
+       judges it on the same grid and names the retry in the log.
+     - The row ``zero_current_mismatch`` on 20 samples at ss and ff, -40 and 125 C, 1.4 and 2.0 V,
+       met on the schematic, with 42 of 160 runs on the ramp. ``tests/test_dcstart.py`` runs a
+       sample that needs the retry, a stand-in that the ramp follows and one that it cannot.
+   * - R23
+     - A release near the design IM keeps the branch on at the corner where Ms1 is strongest.
+     - The release stays near 0.2 of IM, the timed kick of Ck gives the fast finish, and Ms3 is
+       tied to Mn1's unit in ``space.toml``.
+     - ``tests/test_startup_branch.py`` at every corner, -40, 27 and 125 C and 1.4, 1.8 and 2.0 V:
+       release at most 0.203 of the least IM, Ms2 at most 0.020 % of the amplifier's output
+       current, Ms4 at most 0.0007 % of IM, ``su`` at most 0.018 of the nfet threshold. The release
+       on mismatch samples has not been run.
+   * - R24
+     - A row that pairs each capacitance corner with one process corner misses the weakest
+       pairings.
+     - A configuration of its own, ``signoff/ueno_vref_crossing.toml``, with tt and both
+       capacitance corners of ss, ff, sf and fs, holding the startup bench alone.
+     - ``make test`` runs it whole after the block's sign-off. Its 162 starts are met on the
+       schematic within 75.9 us.
+   * - R27
+     - Adopting a design breaks the fault patches, and a changed start-up leaves devices that
+       ``startup_removed`` does not remove.
+     - ``startup_removed`` removes every start-up device, and a test tries every patch.
+     - ``tests/test_faults.py`` applies every patch to a copy with ``patch --dry-run`` and no
+       fuzz, and checks that the patched template has no start-up device left and every other
+       device in place. ``make adopt``, which regenerates ``mn4_w_halved``, is not built yet.

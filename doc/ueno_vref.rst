@@ -24,8 +24,10 @@ sixteenth of a unit's current, which keeps the pair's transconductance low again
 Every mirror device drains through a pfet cascode on ``pcas``. The bias leg is the narrow, long
 diode Mq9 fed by Mn13, which mirrors one unit of Mn1. Cc, a cap_mim_m3_1, and the triode nfet Mz in
 series form the Miller compensation from ``pgate`` to ``d2``. The start-up branch holds ``su``
-high through the long pull-up Ms1 while the core is off, so that Ms2 and Ms4 pull ``pgate`` and
-``pcas`` low. Ms3, gated by ``g1``, pulls ``su`` low once IM flows.
+high while the core is off, through the kick capacitor Ck from VDD during the supply ramp and
+through the long pull-up Ms1 on a slow supply, so that Ms2 and Ms4 pull ``pgate`` and ``pcas``
+low. Ms3, two units of Mn1 gated by ``g1``, pulls ``su`` low once IM flows. The clamp Ms5, an nfet
+diode from ``d2`` to ``g1``, keeps ``d2`` within a threshold of ``g1`` while the kick lasts.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +125,8 @@ a subcircuit parameter that ``alterparam`` can change.
      - 4
    * - Cc
      - cz to ``pgate`` (cap_mim_m3_1)
-     - 25
-     - 25
+     - 15
+     - 15
      - 1
      -
    * - Mz
@@ -167,6 +169,18 @@ a subcircuit parameter that ``alterparam`` can change.
      - ``su``, ``g1``, VSS
      - 2
      - 8
+     - 2
+     - 1
+   * - Ck
+     - ``su`` to VDD (cap_mim_m3_1)
+     - 20
+     - 20
+     - 1
+     -
+   * - Ms5
+     - ``d2``, ``d2``, ``g1``
+     - 0.42
+     - 4
      - 1
      - 1
 
@@ -400,14 +414,16 @@ the turns of 1 + T around the origin and refuses such a reading.
 At tt, 27 C and 1.8 V the operating point gives these small-signal values. The pair carries
 2.8 nA a side, so gm_a = 77 nS. The mirror gives gm_p1 = 3.42 uS and gm_p2 = 1.71 uS, the diode
 gm_n1 = 3.76 uS, so h = gm_p1 / gm_n1 = 0.91, and gm_eff is about 0.68 gm_p2 = 1.16 uS. Cc is
-2 fF/um² times 25.15 by 25.15 um, 1.265 pF with the kit's edge growth, and the six mirror devices
+2 fF/um² times 15.15 by 15.15 um, 0.459 pF with the kit's edge growth, and the six mirror devices
 load ``pgate`` with 0.32 pF. Cc splits the poles, so the loop crosses unity at
 
 .. math::
 
-   f_c = \frac{g_{m,a}}{2 \pi C_c} = 9.7\ \mathrm{kHz}
+   f_c = \frac{g_{m,a}}{2 \pi C_c} = 26.7\ \mathrm{kHz}
 
-against 9.72 kHz simulated, and the second pole sits near gm_eff / (2 pi 0.35 pF) = 530 kHz.
+against 26.0 kHz simulated, and the second pole sits near gm_eff / (2 pi 0.35 pF) = 530 kHz. Cc was
+25 by 25 um, 1.265 pF, until the start-up needed a faster slew (see Start-up), and the loop then
+crossed at 9.7 kHz.
 
 Two ways out of R12 were open: a nulling resistance of 3 / gm_eff or more, or a pair with
 (1 + h) gm_a at most gm_eff / 2. The first does not hold over the supply range here. Mz, with its
@@ -418,7 +434,7 @@ therefore made four units in series, which quarters the pair's current, and (1 +
 0.15 uS against gm_eff / 2 = 0.58 uS at tt, and 0.22 against 0.66 uS at ff, -40 C, 2.0 V, where
 gm_a is largest. Mz was shortened from 16 to 3 um a unit, which keeps it at 0.48 MOhm at tt. It
 stays below 1 / gm_eff there, so the zero remains in the right half-plane at
-1 / (2 pi Cc (1 / gm_eff - Rz)) = 330 kHz, 34 times the crossover.
+1 / (2 pi Cc (1 / gm_eff - Rz)) = 910 kHz, 34 times the crossover.
 
 .. list-table::
    :header-rows: 1
@@ -448,62 +464,170 @@ stays below 1 / gm_eff there, so the zero remains in the right half-plane at
      - 68.8
      - sf, -40 C, 2.0 V
      - 45 of 45
+   * - 4, with Cc of 15 by 15 um
+     - 3
+     - 55.8
+     - sf, -40 C, 2.0 V
+     - 45 of 45
 
 Each row is ``lamps stability`` over 5 corners, -40, 27 and 125 C, and 1.4, 1.8 and 2.0 V, with
-2 pF on the IBIAS leg, with the bench of commit 6c6de73. The first row ran on the netlist of commit
-87657c0, before the change, and the middle two on netlists rendered from ``sized.toml`` with the
-other length of Mz.
+2 pF on the IBIAS leg. The first four rows have Cc of 25 by 25 um and ran with the bench of commit
+6c6de73, the first on the netlist of commit 87657c0, before the change, and the middle two on
+netlists rendered from ``sized.toml`` with the other length of Mz. The last row is the block of
+commit feac28c.
 
 Start-up
 --------
 
 The start-up branch must leave no zero-current state at any corner or supply, start the block
-within 200 us also at 1.4 V, where the pull-up Ms1 has about a fifth of its overdrive at 1.8 V
-(S2), and never kick the core into the latched state of R11. Ms1, 32 units of 0.5 by 20 um with
-the gate on VSS, holds ``su`` high while the core is off. Ms2 and Ms4, four units of 0.5 by 20 um
-each, then pull ``pgate`` and ``pcas`` down with a current that their length bounds, and Ms3 pulls
-``su`` low once ``g1`` rises.
+within 100 us at every corner, at -40, 27 and 125 C and at 1.4, 1.8 and 2.0 V, from the supply
+ramp and from the latch kick, with the capacitors at their high and low corners and on mismatch
+samples, and never kick the core into the latched state of R11. The specification allows 200 us,
+and the other 100 us are left for extraction and the capacitance of the layout.
 
-The deck ``benches/hand/startup_branch.sp`` holds the figures of the branch in operation at ff,
-at -40, 27 and 125 C and 1.4, 1.8 and 2.0 V, run at commit 9d8b446. The pull of Ms2 is taken on a
-copy of its units with ``su`` at VDD and the drain at 1.35 V, since ``su`` cannot be forced inside
-the block.
+Four parts do this. The kick capacitor Ck, a 20 by 20 um cap_mim_m3_1 from VDD to ``su``, lifts
+``su`` with the supply ramp, so that Ms2 and Ms4 pull ``pgate`` and ``pcas`` low at once. Ms1, 32
+units of 0.5 by 20 um with the gate on VSS, stays as the DC path that holds ``su`` high on a slow
+supply. Ms3, two units of Mn1's unit gated by ``g1``, removes the charge of Ck once IM flows, which
+makes the kick a timed one, and it releases ``su`` in DC long before the design IM. Ms3 is tied to
+Mn1's unit in ``space.toml``, so that the search cannot move its threshold. The clamp Ms5, one
+2 by 1 um nfet with drain and gate on ``d2`` and source on ``g1``, bounds the swing of ``d2``
+during the kick, and Cc is 15 by 15 um, so that the amplifier's tail slews it back faster.
+
+The first branch had Ms1 as its only pull-up and Ms3 of one unit. It started in 192 us at 1.8 V on
+sf at 27 C and missed 200 us at 1.4 V and at 2.0 V at 125 C. Its three slow mechanisms set the
+calculation below. The figures of the calculation come from ``benches/hand/kick.sp`` at tt, 27 C
+and 1.8 V, run with ngspice 45 from ``benches/hand`` on the tree of commit feac28c after
+``make netlist``.
+
+**Kick during the ramp.** Ms1 is an RC line of 640 um of channel, which passes 3.4 nA at 1.4 V
+on sf at -40 C and leaves ``su`` near 0 V for 80 us. Ck and the capacitance of ``su`` instead form
+a divider that acts within the ramp. Ck is 2 fF/um² times 20.15 by 20.15 um, 0.812 pF with the
+kit's edge growth (``c_kick_pf`` = 0.812 pF), and the eight gate units of Ms2 and Ms4 add 0.514 pF
+at 0.6 V (``c_gates_pf``). ``su`` therefore follows the ramp at
+
+.. math::
+
+   \frac{V_{su}}{V_{DD}} = \frac{C_k}{C_k + C_{su}} = \frac{0.812}{0.812 + 0.514} = 0.61
+
+and ends the ramp near 0.86 V at 1.4 V, above the threshold of Ms2, with nothing from Ms1.
+
+**Timed kick.** While the supply ramps, Ck drives Ck dVDD/dt = 0.812 pF x 1.4 V / 10 us = 114 nA
+into ``su``, 162 nA at 2.0 V. Ms3 carries 2 I at a core current I, so ``su`` cannot fall before
+the core reaches about 57 nA at 1.4 V and 81 nA at 2.0 V. After the ramp Ms3 removes the charge
+above the threshold of Ms2, about 1.33 pF x 0.5 V, in 3.3 us at the design IM. The kick thus ends
+with the core near its design current, where the first branch handed over at a few nA and VREF
+then crept up on its 1 pF until MR1 turned on near 0.6 V.
+
+**DC release.** On a slow supply Ck carries nothing, and ``su`` falls where Ms3 sinks the static
+current Is1 of Ms1. The release current over the design IM is
+
+.. math::
+
+   \frac{I_{release}}{I_M} = \frac{I_{s1}}{2 I_M}
+
+Is1 spreads from 4 % of IM at sf, -40 C, 1.4 V to 36.5 % at ff, -40 C, 2.0 V, so the release lies
+between 0.02 and 0.18 of IM, below the 0.3 of the least operating IM that the branch must meet. A
+release near the design IM is not possible, because Ms1's spread of 9 times would leave the
+branch on at the other end of it (R23).
+
+**Swing of d2.** Above the design current Mp2 sources more than Mn2 can sink through MR1, and
+``d2`` rises. With the first branch it went to the rail, 2.0 V at 2.0 V, and the loop walked it
+back through Cc. Ms5 conducts once ``d2`` lies a threshold above ``g1``. Its threshold is
+``clamp_vth`` = 0.72 V with its source at ``g1`` = 0.56 V, so ``d2`` stays below about 1.3 V at
+every supply. In operation ``d2`` sits 1.0 mV below ``g1``, and Ms5 carries 2.8e-5 pA.
+
+**Slew of Cc.** Once the kick ends, the amplifier slews Cc with its whole tail current. Mn12 is
+four units of 0.5 by 8 um in series against Mn1's 2 by 8 um unit, a sixteenth of IM, and the deck
+gives ``tail_na`` = 5.53 nA, 0.060 IM. The slew is Itail / Cc, 4.4 V/ms with the 1.265 pF of a 25 by
+25 um Cc and 12.0 V/ms with the 0.459 pF of a 15 by 15 um one. A 0.7 V return of ``d2`` then
+takes 58 us instead of 160 us. The smaller Cc moves the crossover of the loop from 9.7 kHz to
+gm_a / (2 pi 0.459 pF) = 26.7 kHz at tt, 27 C and 1.8 V, against 26.0 kHz simulated, and the worst
+phase margin over the 45 points of ``make stability`` falls from 68.8 to 55.8 degrees.
+
+The table lists the branches that were tried, each on 126 starts: the five process corners and sf
+with the capacitors high and ss with them low, at -40, 27 and 125 C, 1.4, 1.8 and 2.0 V, from the
+ramp and from the latch. The first row is the block of commit 24e841b and the last the block of
+commit feac28c. The others ran on netlists edited from these two, which are not kept here.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - Value at ff
+   * - Branch
+     - Worst t99
      - Where
-   * - static current of Ms1, over IM
-     - below 5 %
-     - 5.2 % to 36.5 %
-     - 36.5 % at -40 C, 2.0 V
-   * - leakage of Ms2 into ``pgate``, over the amplifier's output current
-     - below 1 % at 125 C
-     - 0.016 %
-     - 125 C, 2.0 V (0.61 pA against 3.74 nA)
-   * - leakage of Ms4 into ``pcas``, over IM
-     - below 1 % at 125 C
-     - 0.0005 %
-     - 125 C, 2.0 V (0.60 pA against 111 nA)
-   * - pull of Ms2 with ``su`` at VDD
-     - a few IM at 2.0 V, 125 C
-     - 894 nA, 8.1 IM
-     - 125 C, 2.0 V
+     - Starts over 100 us
+   * - first branch
+     - 313.1 us
+     - sf, capacitors high, -40 C, 1.4 V
+     - 60
+   * - Ck, Ms3 of two units
+     - 190.9 us
+     - sf, capacitors high, 125 C, 2.0 V
+     - 30
+   * - Ck, an nfet follower from ``su`` that pre-charges VREF
+     - 190.5 us
+     - sf, capacitors high, 125 C, 2.0 V
+     - 29
+   * - Ck, a switch from ``d2`` to ``g1`` gated by ``su``
+     - 294.3 us
+     - ss, capacitors low, -40 C, 1.4 V
+     - 35
+   * - Ck, the pre-charge and the switch
+     - 173.0 us
+     - sf, capacitors high, 125 C, 2.0 V
+     - 27
+   * - Ck, a pull-down of ``d2`` gated by ``su``
+     - 257.3 us
+     - ss, capacitors low, -40 C, 1.4 V
+     - 28
+   * - Ck, a second tail device gated by ``d2``
+     - 562.9 us
+     - ss, capacitors low, -40 C, 1.4 V
+     - 126
+   * - Ck, Ms2 as a current into a pfet diode switched onto ``pgate``
+     - 474.7 us
+     - sf, 27 C, 1.4 V
+     - 77
+   * - Ck, Ms5 of 0.42 by 4 um
+     - 150.8 us
+     - sf, capacitors high, 27 C, 2.0 V
+     - 28
+   * - Ck, Cc of 15 by 15 um
+     - 94.1 us
+     - ss, 125 C, 2.0 V
+     - 0
+   * - Ck, Cc of 12 by 12 um
+     - 89.6 us
+     - sf, -40 C, 1.4 V, latch
+     - 0
+   * - Ck, Ms5 of 0.42 by 4 um to VREF, Cc of 15 by 15 um
+     - 89.8 us
+     - ss, 125 C, 2.0 V
+     - 0
+   * - Ck, Ms5 of 0.42 by 16 um, Cc of 15 by 15 um
+     - 85.5 us
+     - ss, 125 C, 2.0 V
+     - 0
+   * - Ck, Ms5 of 0.42 by 4 um, Cc of 15 by 15 um
+     - 79.9 us
+     - ss, 125 C, 2.0 V
+     - 0
+   * - Ck, Ms5 of 2 by 1 um, Cc of 15 by 15 um
+     - 70.4 us
+     - ss, 125 C, 2.0 V
+     - 0
 
-Two figures miss. The static current of Ms1 grows with the square of its overdrive, since the
-whole supply sits on its gate, and 5 % of IM at -40 C and 2.0 V would take about 230 units in
-place of 32, some 10000 um2 of the block's 30000 um2. The pull of Ms2 is bounded, far below the
-0.2 to 0.8 mA of the latch, but it is 8 IM and not the 3 IM that we take for a few. A branch with
-minimum switches for Ms2 and Ms4 and long limiters on VDD in series was tried on a netlist that
-is not kept here. It bounded the pull to 1.7 IM and started faster at 1.4 V, but with so little
-capacitance on ``su`` the block went into a relaxation oscillation from the supply ramp at 12 of
-the 30 starts at 1.8 and 2.0 V, with ``su`` firing about every 250 to 300 us, so the first branch
-was kept. Both misses stay listed in ``signoff/pending`` (``startup_static_current`` and
-``startup_pull_few_im``) with their figures. The supply row, at 0.76 uA of 2 uA at tt, is not at
-risk from the static current.
+The pre-charge of VREF followed ``su`` to 1.2 V at 2.0 V, and with MR1 wide open the amplifier
+drove the core to 60 IM during the ramp. A kick held in current left ``su`` where Ms3 balanced Ms1,
+which is the hand-over at a few nA again. A Cc of 12 by 12 um left 47.0 degrees of phase margin
+at sf, -40 C, 2.0 V, too little for the layout, so 15 by 15 um is the least Cc. With Ms5 of 2 by
+1 um the peak of ``d2`` at ss, 125 C and 2.0 V fell from 1.97 to 1.17 V, and the smaller Cc raised
+the slope of its return from 3.5 to 9.3 V/ms, read off the waveforms of the runs. A clamp into VREF
+bounded ``d2`` only at VREF plus a threshold, 1.77 V there. The weaker clamp of 0.42 by 4 um made
+the supply sweep of ``dcstart`` fail at fs, 125 C on the nominal die, at steps of 10, 2, 1 and
+0.5 mV, where the 2 by 1 um clamp passes, and the bench now retries such a sweep on a slow ramp
+(see below).
 
 The benches judge the start-up on the whole block. ``startup`` runs 1 ms from every node at 0 V
 with a 10 us supply ramp, or with ``latch`` = 1 from the kick of R11 at the full supply, with
@@ -513,6 +637,17 @@ supply from 0 V with each point started from the last, and compares VREF at ever
 1.4 V with a fresh operating point at that supply. In hsa mode, which signoff sets for the kit,
 ngspice solves each point of a DC sweep afresh, so the deck switches that mode off for the sweep
 alone and checks with a small bistable probe that no point was solved afresh.
+
+At the turn-on of the core VREF jumps from about 0.2 to 0.7 V between two points of the sweep,
+and on some mismatch samples Newton then fails to reach the new state from the point before it.
+Whether it does depends on the step. On one sample at ss, 125 C and 1.4 V the sweep failed at
+10, 1 and 0.5 mV and passed at 5, 2 and 0.2 mV, so no single finer step is a remedy. Where the
+probe shows a point solved afresh, the deck therefore follows the supply again on a ramp from 0 V
+over 1 s, each time point started from the last, and judges the ramp on the same 10 mV grid. The
+log says so in a line of its own. The ramp moves the supply by 2 V/s at most, which drives
+2 pA through Ck and about as much through the gates on ``su``, so it cannot start a block that
+the DC sweep would leave at zero current. A ramp that stops before its end fails the run. At
+reltol 1e-4 the ramp reads VREF within 0.25 % of the fresh operating point on every sample.
 
 .. list-table::
    :header-rows: 1
@@ -524,13 +659,28 @@ alone and checks with a small bistable probe that no point was solved afresh.
      - Limit
    * - startup
      - ``startup.t99_us``, 1.8 V
-     - 192.0 us
-     - sf, 27 C
+     - 64.4 us
+     - ss, 125 C
      - at most 200 us
    * - startup_supply
      - ``startup.t99_us``, 1.4 and 2.0 V, both starts
-     - 312.7 us, 7 of 60 starts over the limit
-     - sf, -40 C, 1.4 V, from the ramp
+     - 70.4 us, from the ramp, and 61.4 us from the latch
+     - ss, 125 C, 2.0 V
+     - at most 200 us
+   * - startup_mismatch_ss
+     - ``startup.t99_us``, 20 samples
+     - 77.8 us, sample 17
+     - ss, 125 C, 2.0 V, from the ramp
+     - at most 200 us
+   * - startup_mismatch_fs
+     - ``startup.t99_us``, 20 samples
+     - 73.9 us, sample 17
+     - fs, 125 C, 2.0 V, from the ramp
+     - at most 200 us
+   * - startup_crossing
+     - ``startup.t99_us``, both starts
+     - 75.9 us, from the ramp, and 67.0 us from the latch
+     - ss with the capacitors high, 125 C, 2.0 V
      - at most 200 us
    * - startup_supply_current
      - ``startup.idd_ua``
@@ -542,28 +692,126 @@ alone and checks with a small bistable probe that no point was solved afresh.
      - 0.99999999 to 1.00000001
      - every corner, temperature and supply
      - 0.99 to 1.01
+   * - zero_current_mismatch
+     - ``dcstart.vref_ratio``, 20 samples
+     - 0.9976 to 1.0016, 42 of 160 runs on the ramp
+     - ss and ff, -40 and 125 C, 1.4 and 2.0 V
+     - 0.99 to 1.01
    * - psrr (stretch)
      - ``psrr.psrr_db`` at 1 kHz, 1 pF
-     - 38.8 dB
+     - 46.7 dB
      - ss, 27 C, 1.8 V
      - at least 40 dB
 
-These figures come from ``signoff run signoff/ueno_vref.toml --only spec`` at commit 9d8b446.
-Every start from the latch kick at 1.4 and 2.0 V settles, within 170 us, and every start of
-either kind at every supply ends with a supply current below 1 uA, so no start latches. The seven slow starts all come from the
-supply ramp: five at 1.4 V, at -40 C on sf, ss, tt and ff and at 27 C on sf, where Ms1 has the
-least overdrive, and two at 2.0 V and 125 C on tt and sf. Their causes have not been traced in the
-waveforms yet. They stay in ``signoff/pending`` with the worst figure. The
-supply rejection lies between 38.8 and 40.1 dB over the corners and misses its stretch goal at four
-of the five.
+These figures come from ``signoff run signoff/ueno_vref.toml`` and ``signoff run
+signoff/ueno_vref_crossing.toml`` at commit feac28c, on the schematic. Every start of either kind
+at every supply ends with a supply current below 1 uA, so no start latches, and every start lies
+within the 100 us of the design target. The nominal die needed no ramp in ``dcstart``. The supply
+rejection rose from 38.8 dB to 46.7 dB at its worst corner when Cc shrank from 25 by 25 to 15 by
+15 um, and meets its stretch goal on the schematic.
 
-The fault ``startup_removed`` deletes Ms1 to Ms4 from the template. Without them ``dcstart``
-still finds only the design point at -40 and 27 C, so the fault does not show in
-``zero_current`` there, and at 125 C the operating point itself falls to zero current. The
-temperature sweep of ``tc`` collapses at the hot end instead, to an im_ratio of 4.4e-5 at every
-corner, and the fault is entered as caught by ``core_current``, the row that R13 added for this
-state. ``signoff sim signoff/ueno_vref.toml tc --schematic`` on the patched block also gave TC
-from 6184 to 8264 ppm/C.
+The branch in operation is measured at every corner by ``benches/hand/startup_branch.sp``, at -40,
+27 and 125 C and 1.4, 1.8 and 2.0 V, and ``tests/test_startup_branch.py`` holds each figure to its
+limit. The release is Is1 / 2 over the least operating IM of the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst value
+     - Where
+   * - current of Ms2, over the amplifier's output current
+     - below 1 %
+     - 0.020 %
+     - sf, 125 C, 2.0 V
+   * - current of Ms4, over IM
+     - below 1 %
+     - 0.0007 %
+     - sf, 125 C, 2.0 V
+   * - ``su``, over the threshold of the Ms2 unit on VSS
+     - below 0.1
+     - 0.018 (7.4 mV)
+     - ff, 125 C, 2.0 V
+   * - DC release, over the least operating IM
+     - at most 0.3
+     - 0.20
+     - fs, -40 C, 2.0 V
+   * - current of Ms5, over IM
+     - none
+     - 4.8e-7
+     - sf, 125 C, 1.4 V
+   * - static current of Ms1, over IM
+     - below 5 %
+     - 3.9 % to 40.7 %
+     - 40.7 % at fs, -40 C, 2.0 V
+   * - pull of Ms2 with ``su`` at VDD
+     - a few IM at 2.0 V, 125 C
+     - 894 nA, 8.1 IM
+     - ff, 125 C, 2.0 V
+
+Two figures miss, as they did with the first branch. The static current of Ms1 grows with the
+square of its overdrive, since the whole supply sits on its gate, and 5 % of IM at -40 C and 2.0 V
+would take about 260 units in place of 32, some 11000 um2 of the block's 30000 um2. The pull of
+Ms2 is bounded, far below the 0.2 to 0.8 mA of the latch, but it is 8 IM and not the 3 IM that we
+take for a few. Both stay listed in ``signoff/pending`` (``startup_static_current`` and
+``startup_pull_few_im``) with their figures. The supply row, at 0.76 uA of 2 uA at tt, is not at
+risk from the static current. The release was computed on the nominal die only. On the mismatch
+samples IM falls to 0.67 of the design IM at ss, -40 C, 1.4 V, and the release at the samples
+of fs, -40 C, 2.0 V, where it is largest, has not been run.
+
+The ``t99`` of one start is read a second time from the waveform that the bench writes:
+``tests/test_startup_wave.py`` runs the ramp at tt, 27 C and 1.8 V, finds the last sample outside
+the band in Python and interpolates the crossing after it, and compares both with the printed
+figure and with a reading of the waveform by eye, 56.5 us from below.
+
+The fault ``startup_removed`` deletes every device of the branch, Ck and Ms5 included, from the
+template. Without them the temperature sweep of ``tc`` collapses at the hot end, to an im_ratio of
+4.3e-5, and the fault is caught by ``core_current``, the row that R13 added for this state, in the
+run at commit feac28c. ``tests/test_faults.py`` applies every patch of ``tests/faults`` to a copy
+with ``patch --dry-run`` and checks that the patched template keeps every other device.
+
+Crossings of the specification
+------------------------------
+
+The specification's ranges were also crossed once outside CI, at the four points where a slow and
+a fast corner meet the opposite ends of temperature and supply, on the nominal die and with the
+resistors and capacitors at both corners. The start-up figures come from the two runs above, and
+the phase margins from ``make stability`` and from ``signoff sim signoff/ueno_vref_crossing.toml
+stability --schematic``, all at commit feac28c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Capacitors
+     - t99 from the ramp (us)
+     - t99 from the latch (us)
+     - Phase margin (degrees)
+   * - sf, 125 C, 1.4 V
+     - nominal, high, low
+     - 35.9, 37.4, 34.5
+     - 17.3, 19.0, 15.5
+     - 69.4, 71.2, 67.3
+   * - fs, -40 C, 2.0 V
+     - nominal, high, low
+     - 13.2, 13.4, 10.4
+     - 5.3, 4.8, 5.9
+     - 64.7, 66.6, 62.4
+   * - ss, -40 C, 2.0 V
+     - nominal, high, low
+     - 10.7, 10.5, 11.0
+     - 7.9, 7.4, 8.5
+     - 64.3, 66.2, 62.0
+   * - ff, 125 C, 1.4 V
+     - nominal, high, low
+     - 34.0, 35.6, 32.6
+     - 19.1, 20.8, 17.5
+     - 69.8, 71.6, 67.8
+
+Every point meets both the 100 us of the design target and 45 degrees. Over all 32 runs of the
+stability bench at the capacitance corners, at -40 and 125 C and 1.4 and 2.0 V, the least margin
+is 53.3 degrees, at sf with the capacitors low, -40 C, 2.0 V, where Cc is smallest.
 
 Schematic results
 -----------------
@@ -629,7 +877,8 @@ The loop and the headroom are judged by two checks of our own beside signoff, be
 gain needs the block broken at ``pgate``, and signoff holds no row of the block on the schematic
 alone before its layout exists. ``make stability`` runs the ``stability`` bench at 45 points and
 ``make region`` runs ``region`` through ``signoff sim`` at 1.4 V, and each fails CI if a point
-misses. Both were run at commit 6c6de73.
+misses. Both were run at commit feac28c, with Cc of 15 by 15 um and the start-up branch of Start-up
+below.
 
 .. list-table::
    :header-rows: 1
@@ -641,12 +890,12 @@ misses. Both were run at commit 6c6de73.
      - Limit
    * - phase margin
      - ``stability.pm_deg``
-     - 68.8 degrees, crossover 15.0 kHz
+     - 55.8 degrees, crossover 38.5 kHz
      - sf, -40 C, 2.0 V
      - at least 45 degrees
    * - gain margin
      - ``stability`` gain margin
-     - 10.7 dB
+     - 11.3 dB
      - fs, -40 C, 1.4 V
      - none
    * - saturation
@@ -662,8 +911,10 @@ misses. Both were run at commit 6c6de73.
 
 At the five corners at 1.4 V the least margin is Mn6 at 30.7 to 43.2 mV, and outside the stack
 it is 100.7 mV, of Mn12's drain unit at sf, -40 C. Mn4 and Mn6 run on a few UT by the nature of
-the Ueno stack, as the headroom calculation above says. The loop crosses unity between 6.7 kHz
-(ss, 125 C) and 15.4 kHz (ff, -40 C, 2.0 V), with 76 to 83 dB of gain at 1 Hz.
+the Ueno stack, as the headroom calculation above says. The loop crosses unity between 18.1 kHz
+(ss, 125 C) and 39.7 kHz (ff, -40 C, 2.0 V), with 84 to 89 dB of gain at 1 Hz. Before Cc shrank
+from 25 by 25 um, at commit 6c6de73, the worst margin was 68.8 degrees at the same point, with a
+crossover of 15.0 kHz.
 
 The ``step`` bench gives a second look at the loop in the time domain. A 10 % step of the IBIAS
 load moves the IBIAS current by 0.11 pA and VREF by less than the simulator resolves at tt, since
@@ -924,5 +1175,5 @@ equalises the mirror drains, so no node of the current source lies outside the l
 The case S2 concerns the low end of the supply. At 1.4 V the pull-up Ms1 has roughly a fifth of
 the overdrive that it has at 1.8 V. The benches ``startup`` and ``dcstart`` therefore run with
 final supplies of 1.4, 1.8 and 2.0 V at every corner and at -40, 27 and 125 C, and ``dcstart``
-judges every point of its sweep from 1.4 V. No start stays at zero current, but five starts at
-1.4 V settle after the 200 us of the limit (see Start-up).
+judges every point of its sweep from 1.4 V. No start stays at zero current, and with the kick
+capacitor every start settles within 100 us (see Start-up).

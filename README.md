@@ -12,7 +12,7 @@ The test command is
 
     make test
 
-It makes the virtual environment, builds the netlists, runs pytest, runs the loop-gain and saturation checks of the reference, builds the layouts from source, prints `signoff/pending` and runs `signoff run signoff/ueno_vref.toml` whole. The sizing job, `make size`, does not exist yet.
+It makes the virtual environment, builds the netlists, runs pytest, runs the loop-gain and saturation checks of the reference, builds the layouts from source, prints `signoff/pending`, runs `signoff run signoff/ueno_vref.toml` whole, and then `signoff run signoff/ueno_vref_crossing.toml`, the start-up of the reference with its resistors and capacitors at their high and low corners. The sizing job, `make size`, does not exist yet.
 
 The fitness function of the sizing tool scores one sized design at every process corner:
 
@@ -32,7 +32,7 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `make bench-fitness` | the benchmark of kept ngspice sessions against a fresh `ngspice -b` per candidate and corner, not a test |
 | `make bench-optim` | the optimisers' own CPU time per evaluation against one simulation, not a test |
 | `make test-metrics` | the tests of `lamps.metrics` alone, as the planted fault `tc_minmax_swapped` runs them |
-| `make test` | pytest, the builds, `signoff/pending` and the sign-off run |
+| `make test` | pytest, the builds, `signoff/pending` and both sign-off runs |
 
 ## Layout
 
@@ -43,6 +43,6 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `benches/` | the benches that signoff runs, and in `hand/` the decks behind the hand calculation |
 | `circuits/mos_bins/` | the sizes and the netlist template of the test rows |
 | `views/` | committed netlist views, generated |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `signoff/` | the sign-off configurations of the block and of its capacitance crossings, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds our own inputs and `faults/` the patches of planted faults |
 | `doc/` | the design notes of the reference and the table of design-review findings |
