@@ -179,18 +179,20 @@ a subcircuit parameter that ``alterparam`` can change.
      -
    * - Ms5
      - ``d2``, ``d2``, ``g1``
-     - 0.42
-     - 4
+     - 2
+     - 1
      - 1
      - 1
 
 The design space ``circuits/ueno_vref/space.toml`` ties these sizes to 26 variables in the
 manner of Table 3 of the reference thesis. KP and KN are the mirror ratios, so Mp1, Mq1 and Mn2
 take two units for each step, and M35 and M46 are even unit counts. Series counts, the pair's
-unit count and the whole start-up branch are constants. ``lamps.space`` refuses a variable that
-would size a series count, because a new count changes the number of instances, which
-``alterparam`` cannot do. The bounds keep every unit inside the model bins and the stack units at
-W of 1 um or more.
+unit count and the start-up branch are constants, but for Ms3, whose two units take the width and
+length of Mn1's unit through Wn and Ln, so that its threshold follows Mn1. ``lamps.space`` refuses
+a variable that would size a series count, because a new count changes the number of instances,
+which ``alterparam`` cannot do. The bounds keep every unit inside the model bins and the stack
+units at W of 1 um or more. Cc spans 10 to 20 um a side, so that the largest candidate, with Ck,
+still fits the 30000 um2 of the area row in the area model (``tests/test_area.py``).
 
 Hand calculation
 ----------------
