@@ -765,7 +765,7 @@ of fs, -40 C, 2.0 V, where it is largest, has not been run.
 The ``t99`` of one start is read a second time from the waveform that the bench writes:
 ``tests/test_startup_wave.py`` runs the ramp at tt, 27 C and 1.8 V, finds the last sample outside
 the band in Python and interpolates the crossing after it, and compares both with the printed
-figure and with a reading of the waveform by eye, 56.5 us from below.
+figure and with a reading of the waveform by eye, 56.35 us from below.
 
 The fault ``startup_removed`` deletes every device of the branch, Ck and Ms5 included, from the
 template. Without them the temperature sweep of ``tc`` collapses at the hot end, to an im_ratio of
