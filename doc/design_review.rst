@@ -211,8 +211,8 @@ answered yet.
        tied to Mn1's unit in ``space.toml``.
      - ``tests/test_startup_branch.py`` at every corner, -40, 27 and 125 C and 1.4, 1.8 and 2.0 V:
        release at most 0.203 of the least IM, Ms2 at most 0.020 % of the amplifier's output
-       current, Ms4 at most 0.0007 % of IM, ``su`` at most 0.018 of the nfet threshold. The release
-       on mismatch samples has not been run.
+       current, Ms4 at most 0.0007 % of IM, ``su`` at most 0.018 of the nfet threshold. On 20
+       mismatch samples at fs, ff and ss the release reaches 0.237 (``doc/ueno_vref.rst``).
    * - R24
      - A row that pairs each capacitance corner with one process corner misses the weakest
        pairings.

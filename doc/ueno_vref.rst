@@ -758,9 +758,11 @@ would take about 260 units in place of 32, some 11000 um2 of the block's 30000 u
 Ms2 is bounded, far below the 0.2 to 0.8 mA of the latch, but it is 8 IM and not the 3 IM that we
 take for a few. Both stay listed in ``signoff/pending`` (``startup_static_current`` and
 ``startup_pull_few_im``) with their figures. The supply row, at 0.76 uA of 2 uA at tt, is not at
-risk from the static current. The release was computed on the nominal die only. On the mismatch
-samples IM falls to 0.67 of the design IM at ss, -40 C, 1.4 V, and the release at the samples
-of fs, -40 C, 2.0 V, where it is largest, has not been run.
+risk from the static current. On 20 mismatch samples at fs, ff and ss, each at -40, 27 and 125 C
+and 1.4, 1.8 and 2.0 V, the release over the least IM of its sample reaches 0.237, at sample 17 of
+fs, -40 C, 2.0 V, against 0.203 on the nominal die. These 540 operating points ran through
+``signoff sim`` at commit feac28c on a deck that prints IM and the current of Ms1's drain unit,
+which is not kept here.
 
 The ``t99`` of one start is read a second time from the waveform that the bench writes:
 ``tests/test_startup_wave.py`` runs the ramp at tt, 27 C and 1.8 V, finds the last sample outside
