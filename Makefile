@@ -7,7 +7,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 SIZED := circuits/ueno_vref/sized.toml
 BINS := circuits/mos_bins/sized.toml
 
-.PHONY: venv netlist layout views test pytest test-metrics score bench-fitness bench-optim stability region signoff pending clean
+.PHONY: venv netlist layout views test pytest test-figures score bench-fitness bench-optim stability region signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -34,8 +34,8 @@ views: netlist
 pytest: venv netlist
 	$(RUN) -m pytest -q
 
-test-metrics: venv
-	$(RUN) -m pytest -q -p no:cacheprovider tests/test_metrics.py
+test-figures: venv
+	$(RUN) -m pytest -q -p no:cacheprovider tests/test_figures.py
 
 # Figures at every corner and the score of the hand-sized design
 score: venv

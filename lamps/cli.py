@@ -6,9 +6,14 @@ from pathlib import Path
 
 import jinja2
 
-from . import benchmark, deck, fitness, loop, netlist, region, report, sized
-from . import optim_benchmark
+from .blocks.ueno_vref import loop, region
+from .design import netlist, sized
+from .fitness import benchmark, pool, report
 from .layout import bins, stack
+from .search import benchmark as search_benchmark
+from .spice import deck
+
+CIRCUIT = "circuits/ueno_vref"
 
 
 def main(argv=None):
@@ -34,12 +39,12 @@ def main(argv=None):
     score.add_argument("--circuit", help="folder of the templates, space and fitness (default: the sized design's)")
     score.add_argument("--corners", default=",".join(deck.CORNERS), help="comma-separated process corners")
     score.add_argument("--workers", type=int, help="sessions run at once (default: one per core)")
-    score.add_argument("--folder", default=str(fitness.FOLDER), help="run folders of the workers")
+    score.add_argument("--folder", default=str(pool.FOLDER), help="run folders of the workers")
 
     bench = commands.add_parser("bench-fitness", help="kept sessions against a fresh ngspice -b per candidate")
     bench.add_argument("--candidates", type=int, default=50)
     bench.add_argument("--seed", type=int, default=1)
-    bench.add_argument("--circuit", default=str(fitness.CIRCUIT))
+    bench.add_argument("--circuit", default=CIRCUIT)
     bench.add_argument("--workers", type=int)
     bench.add_argument("--folder", default="build/bench-fitness")
 
@@ -86,7 +91,7 @@ def main(argv=None):
         elif args.command == "bench-fitness":
             return benchmark.run(args.circuit, args.candidates, args.seed, args.workers, args.folder)
         elif args.command == "bench-optim":
-            return optim_benchmark.run(args.dimension, args.budget, args.seed)
+            return search_benchmark.run(args.dimension, args.budget, args.seed)
         elif args.command == "stability":
             if args.signoff:
                 return loop.signoff()

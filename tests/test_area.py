@@ -2,9 +2,9 @@ import tomllib
 
 import pytest
 
-from lamps import sized, space
+from lamps.design import sized, space
 from lamps.layout import stack
-from lamps.layout.area import OVERHEAD, AreaError, device_area_um2, footprint_um2, unit_extent
+from lamps.design.area import OVERHEAD, AreaError, device_area_um2, footprint_um2, unit_extent
 from lamps.layout.mos import draw_mos
 from lamps.layout.tech import new_layout
 

@@ -1,6 +1,6 @@
 import pytest
 
-from lamps import sized
+from lamps.design import sized
 from lamps.layout import bins, ring
 from readback import gate_area, read_gates
 

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import pytest
 
-from lamps import deck
-from lamps.ngspice import Session, SessionError, parse
+from lamps.spice import deck
+from lamps.spice.ngspice import Session, SessionError, parse
 
 BLOCK = "tests/cases/dcstate_block.sp"
 NETLIST = "views/ueno_vref.spice"

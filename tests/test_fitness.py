@@ -7,13 +7,17 @@ import subprocess
 
 import pytest
 
-from lamps import deck, fitness, metrics, ngspice, sized
+import lamps.blocks  # registers ueno_vref with the fitness
+from lamps.design import sized
+from lamps.fitness import pool
+from lamps.fitness.score import failure_score
+from lamps.spice import deck, ngspice
 
 
 @pytest.fixture(scope="module")
 def scorer(root, tmp_path_factory):
     folder = tmp_path_factory.mktemp("fitness")
-    with fitness.Fitness(root / "circuits" / "ueno_vref", ["tt"], 1, folder) as running:
+    with pool.Fitness(root / "circuits" / "ueno_vref", ["tt"], 1, folder) as running:
         yield running
 
 
@@ -70,7 +74,7 @@ def test_killed_session_is_restarted_and_its_candidate_failed(scorer, hand, tmp_
 
     killed = scorer.evaluate([vector(scorer, values, Lp=values["Lp"] + 1.0)])[0]
     assert killed.failed and killed.stage == "session"
-    assert killed.score == metrics.failure_score("session", scorer.config)
+    assert killed.score == failure_score("session", scorer.config)
     assert "tt: " in killed.reason
 
     # the next candidate runs in a new session, and agrees with a batch run of its own
@@ -80,7 +84,7 @@ def test_killed_session_is_restarted_and_its_candidate_failed(scorer, hand, tmp_
     sized_path = tmp_path / "candidate.sized.toml"
     scorer.space.write_sized(scorer.space.from_unit(x), sized_path)
     path = scorer.decks.write_batch(tmp_path, "tt", sized_path, "candidate")
-    batch = metrics.corner_figures(ngspice.batch(path), scorer.config)
+    batch = scorer.block.figures(ngspice.batch(path), scorer.config)
     for name in ("vref", "im_ratio", "idd_ua", "tc_ppm", "rl_ppm"):
         assert after.corners["tt"][name] == pytest.approx(batch[name], rel=1e-4)
     assert "stage=session" in (scorer.folder / "fitness.log").read_text()
@@ -97,19 +101,19 @@ def test_killed_session_is_restarted_and_its_candidate_failed(scorer, hand, tmp_
 def test_failed_corner_scores_by_its_stage(scorer, hand, answer, stage):
     result = scorer.judge(("key",), scorer.space.sizes(hand[1]), {"tt": answer})
     assert result.stage == stage
-    assert result.score == metrics.failure_score(stage, scorer.config)
+    assert result.score == failure_score(stage, scorer.config)
     assert math.isfinite(result.score) and result.score > scorer.config.ceiling
 
 
 def test_unknown_corner_is_refused(root, tmp_path):
     with pytest.raises(deck.DeckError, match="unknown corner"):
-        fitness.Fitness(root / "circuits" / "ueno_vref", ["nokit"], 1, tmp_path)
+        pool.Fitness(root / "circuits" / "ueno_vref", ["nokit"], 1, tmp_path)
 
 
 @pytest.mark.parametrize("workers", [0, -1, 1.5])
 def test_worker_count_is_refused(root, tmp_path, workers):
     with pytest.raises(ValueError, match="not a count"):
-        fitness.Fitness(root / "circuits" / "ueno_vref", ["tt"], workers, tmp_path)
+        pool.Fitness(root / "circuits" / "ueno_vref", ["tt"], workers, tmp_path)
 
 
 def bench_figure(root, folder, bench, name, *at):
@@ -145,7 +149,7 @@ def test_current_outside_the_window_stops_at_its_stage(scorer, hand):
     values, _ = hand
     result = scorer.evaluate([vector(scorer, values, M46=values["M46"] + 2)])[0]
     assert result.stage == "current" and "outside 0.5 to 2" in result.reason
-    assert result.score == metrics.failure_score("current", scorer.config)
+    assert result.score == failure_score("current", scorer.config)
 
 
 @pytest.mark.parametrize(
@@ -157,4 +161,4 @@ def test_current_outside_the_window_stops_at_its_stage(scorer, hand):
     ],
 )
 def test_owners_keep_sessions_few(corners, count, expected):
-    assert fitness.owners(corners, count) == expected
+    assert pool.owners(corners, count) == expected

@@ -7,7 +7,7 @@ import pytest
 import sympy
 
 from functions import DOMAINS, MINIMUM, NAMES, build, minimum_point, usual_coordinates
-from lamps.optim import Run
+from lamps.search.run import Run
 
 DIMENSIONS = (10, 26)
 CASES = [pytest.param(name, dimension, id=f"{name}_{dimension}") for name in NAMES for dimension in DIMENSIONS]

@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from lamps import ga, optim
-from lamps.optim import OptimError
+from lamps.search import ga
+from lamps.search.run import OptimError, fold
 
 
 def sphere(batch):
@@ -166,7 +166,7 @@ def test_survivors_are_the_best_of_parents_and_children(parent_scores, child_sco
 
 
 def test_reflection_folds_back_at_the_crossed_bound():
-    folded = optim.fold(numpy.array([-0.2, 1.3, 2.5, -3.7, 0.0, 1.0, 0.4]))
+    folded = fold(numpy.array([-0.2, 1.3, 2.5, -3.7, 0.0, 1.0, 0.4]))
     assert folded == pytest.approx([0.2, 0.7, 0.5, 0.3, 0.0, 1.0, 0.4], abs=1e-12)
 
 

@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from functions import DOMAINS, MINIMUM, NAMES, build
-from lamps import space
+from lamps.design import space
 
 SPACE = Path(__file__).resolve().parent.parent / "circuits" / "ueno_vref" / "space.toml"
 STUDY_DIMENSION = space.load(SPACE).dimension
@@ -74,7 +74,7 @@ def test_sphere_tolerance_is_the_distance():
 
 @pytest.mark.parametrize("optimiser, name, dimension", CASES)
 def test_known_minimum(optimiser, name, dimension):
-    module = importlib.import_module(f"lamps.{optimiser}")
+    module = importlib.import_module(f"lamps.search.{optimiser}")
     function = build(name, dimension)
     budget = BUDGETS[name]
     allowed = tolerance(name, dimension)

@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from lamps import cli, loop
+from lamps import cli
+from lamps.blocks.ueno_vref import loop
 
 FREQUENCY = np.logspace(0, 8, 8 * 200 + 1)
 S = 2j * np.pi * FREQUENCY

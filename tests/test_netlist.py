@@ -5,7 +5,7 @@ import sys
 import jinja2
 import pytest
 
-from lamps import netlist, sized
+from lamps.design import netlist, sized
 from lamps.layout import stack
 
 TEMPLATE = "circuits/ueno_vref/stack.sp.j2"

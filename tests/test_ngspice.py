@@ -5,8 +5,8 @@ import sys
 
 import pytest
 
-from lamps import ngspice
-from lamps.ngspice import Session, SessionError, parse
+from lamps.spice import ngspice
+from lamps.spice.ngspice import Session, SessionError, parse
 
 MEASURE = "op\nlet out_v = v(out)\nprint out_v"
 

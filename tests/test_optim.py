@@ -5,16 +5,15 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lamps import optim
-from lamps.optim import Evaluation, History, OptimError, Run, generator
+from lamps.search.run import Evaluation, History, OptimError, Run, fold, generator, merged
 
-OPTIMISERS = ["lamps.ga", "lamps.sa", "lamps.pso"]
-PACKAGE = Path(__file__).resolve().parent.parent / "lamps"
+OPTIMISERS = ["lamps.search.ga", "lamps.search.sa", "lamps.search.pso"]
+PACKAGE = Path(__file__).resolve().parent.parent / "lamps" / "search"
 
 
 def optimiser(name):
     # Skip only a module whose file does not exist yet, so that a written one that fails to import fails.
-    if (PACKAGE / f"{name.removeprefix('lamps.')}.py").exists():
+    if (PACKAGE / f"{name.removeprefix('lamps.search.')}.py").exists():
         return importlib.import_module(name)
     return pytest.importorskip(name, reason=f"{name} is not written yet")
 
@@ -194,11 +193,11 @@ def test_same_seed_draws_the_same_numbers():
 
 
 def test_fold_by_hand():
-    folded = optim.fold([-0.2, 1.3, 2.5, -3.7, 0.0, 1.0, 0.4])
+    folded = fold([-0.2, 1.3, 2.5, -3.7, 0.0, 1.0, 0.4])
     assert folded.tolist() == pytest.approx([0.2, 0.7, 0.5, 0.3, 0.0, 1.0, 0.4], abs=1e-12)
 
 
 def test_unknown_setting_is_refused():
     with pytest.raises(OptimError, match="GA has no setting colour; its settings are tournament"):
-        optim.merged("GA", {"tournament": 4}, {"colour": 1})
-    assert optim.merged("GA", {"tournament": 4}, {}) == {"tournament": 4}
+        merged("GA", {"tournament": 4}, {"colour": 1})
+    assert merged("GA", {"tournament": 4}, {}) == {"tournament": 4}

@@ -4,8 +4,8 @@ import types
 
 import pytest
 
-from lamps import optim_benchmark
-from lamps.optim import Run
+from lamps.search import benchmark as optim_benchmark
+from lamps.search.run import Run
 
 
 def busy(seconds):
@@ -17,7 +17,7 @@ def busy(seconds):
 @pytest.fixture
 def idle(monkeypatch):
     """An optimiser that does nothing but ask for one candidate at a time."""
-    module = types.ModuleType("lamps.idle")
+    module = types.ModuleType("lamps.search.idle")
     module.DEFAULTS = {}
 
     def minimise(objective, dimension, budget, seed):
@@ -27,7 +27,7 @@ def idle(monkeypatch):
         return run.history
 
     module.minimise = minimise
-    monkeypatch.setitem(sys.modules, "lamps.idle", module)
+    monkeypatch.setitem(sys.modules, "lamps.search.idle", module)
     return "idle"
 
 
@@ -55,7 +55,7 @@ def test_real_optimiser_costs_little(root):
 
 
 def test_short_run_is_refused(monkeypatch, idle):
-    module = sys.modules["lamps.idle"]
+    module = sys.modules["lamps.search.idle"]
     monkeypatch.setattr(module, "minimise", lambda objective, dimension, budget, seed: Run(objective, dimension, budget).history)
     with pytest.raises(ValueError, match="spent 0 of 20"):
         optim_benchmark.measure(idle, 5, 20, 1)

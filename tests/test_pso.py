@@ -3,8 +3,8 @@ import math
 import numpy
 import pytest
 
-from lamps import pso
-from lamps.optim import OptimError
+from lamps.search import pso
+from lamps.search.run import OptimError
 
 
 def sphere(batch):

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from lamps import region
+from lamps.blocks.ueno_vref import region
 
 BENCH = "benches/region.sp"
 LISTS = ("pfet_saturated", "pfet_other", "nfet_saturated", "nfet_other")

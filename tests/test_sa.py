@@ -3,8 +3,8 @@ import math
 import numpy
 import pytest
 
-from lamps import optim, sa
-from lamps.optim import OptimError
+from lamps.search import sa
+from lamps.search.run import OptimError, fold
 
 
 def sphere(batch):
@@ -110,8 +110,8 @@ def test_wide_steps_stay_in_box():
 
 def test_reflection_by_hand():
     x = numpy.array([0.4, 1.2, -0.3, 2.5, -1.25, 0.0, 1.0])
-    assert optim.fold(x).tolist() == pytest.approx([0.4, 0.8, 0.3, 0.5, 0.75, 0.0, 1.0], abs=1e-12)
-    assert optim.fold(x)[0] == 0.4
+    assert fold(x).tolist() == pytest.approx([0.4, 0.8, 0.3, 0.5, 0.75, 0.0, 1.0], abs=1e-12)
+    assert fold(x)[0] == 0.4
 
 
 @pytest.mark.parametrize("budget", [1, 2, 37])

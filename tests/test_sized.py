@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from lamps import sized
+from lamps.design import sized
 from lamps.layout import stack
 
 

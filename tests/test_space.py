@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lamps import sized, space
+from lamps.design import sized, space
 
 SPACE = Path(__file__).resolve().parent.parent / "circuits" / "ueno_vref" / "space.toml"
 

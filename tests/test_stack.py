@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from lamps import sized
+from lamps.design import sized
 from lamps.layout import ring, stack
 from lamps.layout.array import DUMMY
 from lamps.layout.tech import LAYERS, MAX_L, MIN_L, MIN_W

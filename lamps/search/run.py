@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from ..checks import is_count, is_finite, is_number
+
 
 class OptimError(ValueError):
     pass
@@ -45,9 +47,9 @@ class Run:
     """
 
     def __init__(self, objective, dimension, budget):
-        if isinstance(dimension, bool) or not isinstance(dimension, numbers.Integral) or dimension < 1:
+        if not is_count(dimension) or dimension < 1:
             raise OptimError(f"dimension {dimension!r} is not a count of at least 1")
-        if isinstance(budget, bool) or not isinstance(budget, numbers.Integral) or budget < 1:
+        if not is_count(budget) or budget < 1:
             raise OptimError(f"budget {budget!r} is not a count of simulations of at least 1")
         self.objective = objective
         self.dimension = int(dimension)
@@ -97,13 +99,13 @@ def checked_scores(vectors, scores, done=0):
         raise OptimError(f"the objective returned {len(scores)} scores for {len(vectors)} candidates")
     checked = []
     for index, (vector, score) in enumerate(zip(vectors, scores)):
-        if isinstance(score, numbers.Real) and not isinstance(score, bool) and math.isfinite(score):
+        if is_finite(score):
             checked.append(float(score))
             continue
         where = f"candidate {done + index + 1} at {numpy.round(vector, 6).tolist()}"
         if score is None:
             raise OptimError(f"{where} has no score")
-        if isinstance(score, bool) or not isinstance(score, numbers.Real):
+        if not is_number(score):
             raise OptimError(f"{where} has the score {score!r}, not a number")
         raise OptimError(f"{where} has the score {score}, and a failed candidate must get a finite failure score")
     return checked
@@ -111,7 +113,7 @@ def checked_scores(vectors, scores, done=0):
 
 def generator(seed):
     """The random source of one run, fixed by its seed."""
-    if isinstance(seed, bool) or not isinstance(seed, numbers.Integral) or seed < 0:
+    if not is_count(seed) or seed < 0:
         raise OptimError(f"seed {seed!r} is not a whole number of at least 0")
     return numpy.random.default_rng(int(seed))
 

@@ -6,8 +6,8 @@ import time
 
 import numpy
 
-from .benchmark import commit
-from .report import table
+from ..fitness.benchmark import commit
+from ..tables import table
 
 OPTIMISERS = ("ga", "sa", "pso")
 
@@ -31,7 +31,7 @@ class Sphere:
 
 def measure(name, dimension, budget, seed):
     """The optimiser's own CPU seconds per evaluation, over one run at its defaults."""
-    module = importlib.import_module(f"lamps.{name}")
+    module = importlib.import_module(f"lamps.search.{name}")
     objective = Sphere(dimension)
     start = time.process_time()
     history = module.minimise(objective, dimension, budget, seed, **module.DEFAULTS)

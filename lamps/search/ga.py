@@ -1,10 +1,9 @@
 """The own genetic algorithm of LAMPS, a real-coded GA on a ring of islands."""
 
-import numbers
-
 import numpy
 
-from lamps.optim import OptimError, Run, fold, generator
+from ..checks import is_count, is_number
+from .run import OptimError, Run, fold, generator
 
 DEFAULTS = {
     "population": 100,
@@ -102,14 +101,6 @@ def island_size(population, subpopulations):
             f"a population of {population} does not split evenly into {subpopulations} sub-populations"
         )
     return population // subpopulations
-
-
-def is_count(value):
-    return isinstance(value, numbers.Integral) and not isinstance(value, bool)
-
-
-def is_number(value):
-    return isinstance(value, numbers.Real) and not isinstance(value, bool)
 
 
 def latin_hypercube(rng, count, dimension):

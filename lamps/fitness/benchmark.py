@@ -10,8 +10,10 @@ from pathlib import Path
 
 import numpy
 
-from . import deck, fitness, metrics, ngspice
-from .report import table
+from ..spice import deck, ngspice
+from ..tables import table
+from . import pool
+from .score import Failed
 
 
 def children_cpu():
@@ -33,12 +35,12 @@ def kept(circuit, vectors, workers, folder):
     """Scores through kept sessions, with the model loads and the sessions' ends counted."""
     before = children_cpu()
     start = time.monotonic()
-    with fitness.Fitness(circuit, deck.CORNERS, workers, folder) as scorer:
+    with pool.Fitness(circuit, deck.CORNERS, workers, folder) as scorer:
         results = scorer.evaluate(vectors)
     return results, children_cpu() - before, time.monotonic() - start
 
 
-def fresh(scorer_space, decks, config, vectors, workers, folder):
+def fresh(scorer_space, decks, config, block, vectors, workers, folder):
     """Scores of the same vectors, each corner of each candidate in its own ngspice -b."""
     folder = Path(folder)
 
@@ -48,8 +50,8 @@ def fresh(scorer_space, decks, config, vectors, workers, folder):
         sized_path = folder / f"candidate{index:02d}.sized.toml"
         path = decks.write_batch(folder, corner, sized_path, name)
         try:
-            return index, corner, metrics.corner_figures(ngspice.batch(path), config)
-        except (ngspice.SessionError, metrics.Failed) as failure:
+            return index, corner, block.figures(ngspice.batch(path), config)
+        except (ngspice.SessionError, Failed) as failure:
             return index, corner, failure
 
     for index, x in enumerate(vectors):
@@ -68,13 +70,13 @@ def run(circuit, candidates, seed, workers, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    space, config, decks = fitness.setup(circuit)
+    space, config, block, decks = pool.setup(circuit)
     generator = numpy.random.default_rng(seed)
     vectors = [list(generator.random(space.dimension)) for _ in range(candidates)]
-    workers = workers or fitness.cores()
+    workers = workers or pool.cores()
 
     kept_results, kept_cpu, kept_wall = kept(circuit, vectors, workers, folder / "kept")
-    fresh_answers, fresh_cpu, fresh_wall = fresh(space, decks, config, vectors, workers, folder / "fresh")
+    fresh_answers, fresh_cpu, fresh_wall = fresh(space, decks, config, block, vectors, workers, folder / "fresh")
 
     # agreement of the two routes on each corner's figures
     simulations = candidates * len(deck.CORNERS)

@@ -2,7 +2,6 @@
 
 import math
 import numbers
-import tomllib
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,9 +9,10 @@ from pathlib import Path
 import numpy
 
 from . import sized
-from .layout.mos import snap
-from .layout.stack import DEVICES as STACK_DEVICES
-from .layout.tech import CAPACITORS, MAX_L, MIN_L, MIN_W, MODELS, um
+from ..checks import is_count, is_number, read_toml
+from ..layout.mos import snap
+from ..layout.stack import DEVICES as STACK_DEVICES
+from ..layout.tech import CAPACITORS, MAX_L, MIN_L, MIN_W, MODELS, um
 
 FIELDS = {"length": "l", "width": "w", "count": "units"}
 UNITS = {"length": "um", "width": "um", "count": "none"}
@@ -243,14 +243,6 @@ class Space:
         return values
 
 
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
-def is_count(value):
-    return isinstance(value, int) and not isinstance(value, bool)
-
-
 def on_grid(value):
     return abs(snap(value) - value) <= 1e-9
 
@@ -258,12 +250,7 @@ def on_grid(value):
 def load(path):
     """Read a design space and refuse anything that cannot be searched or drawn."""
     path = Path(path)
-    if not path.is_file():
-        raise SpaceError(f"{path}: no such design space")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpaceError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, SpaceError, "design space")
     unknown = set(data) - {"variables", "devices"}
     if unknown:
         raise SpaceError(f"{path}: unknown tables {', '.join(sorted(unknown))}")

@@ -2,9 +2,9 @@
 
 from collections.abc import Mapping
 
-from .. import sized
-from .mos import check_size, snap
-from .tech import CAPACITORS, RULES
+from ..layout.mos import check_size, snap
+from ..layout.tech import CAPACITORS, RULES
+from . import sized
 
 R = RULES
 

@@ -1,4 +1,4 @@
-"""A candidate to its figures at every corner of a set, and its score."""
+"""The workers of the fitness: a candidate to its figures at every corner of a set, and its score."""
 
 import logging
 import os
@@ -7,11 +7,13 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import deck, metrics, netlist, ngspice, sized
-from . import space as spaces
-from .layout import area
+from ..design import area, netlist, sized
+from ..design import space as spaces
+from ..spice import deck, ngspice
+from . import block as blocks
+from . import config as configs
+from .score import STAGES, Failed, failure_score, score, worst
 
-CIRCUIT = Path("circuits/ueno_vref")
 FOLDER = Path("build/fitness")
 
 log = logging.getLogger("lamps.fitness")
@@ -38,21 +40,6 @@ class Result:
 def cores():
     """Cores this process may run on, so that no more sessions are busy than there are cores."""
     return len(os.sched_getaffinity(0))
-
-
-def sweeps_of(config):
-    """The sweeps of the fitness configuration in the form the measure template takes."""
-    sweeps = config.sweeps
-
-    def linear(points):
-        return {"start": f"{points[0]:g}", "stop": f"{points[-1]:g}", "step": f"{points[1] - points[0]:.6g}"}
-
-    return deck.Sweeps(
-        operating={"temperature": f"{sweeps.temperature:g}", "supply": f"{sweeps.supply:g}"},
-        temperature=linear(sweeps.temperatures),
-        supply=linear(sweeps.supplies),
-        line_temperatures=tuple(f"{value:g}" for value in sweeps.line_temperatures),
-    )
 
 
 def defaults(sized_path):
@@ -127,14 +114,13 @@ class Worker(threading.Thread):
 
 
 def setup(circuit):
-    """The design space, fitness configuration and decks of a block's folder."""
+    """The design space, fitness configuration, registered block and decks of a block's folder."""
     circuit = Path(circuit)
     space = spaces.load(circuit / "space.toml")
-    config = metrics.load(circuit / "fitness.toml")
-    current = config.current
-    window = (current.low * current.design, current.high * current.design)
-    decks = deck.Decks(circuit, circuit / "sized.toml", space, sweeps_of(config), config.region.devices, window)
-    return space, config, decks
+    config = configs.load(circuit / "fitness.toml")
+    block = blocks.find(circuit.name)
+    decks = deck.Decks(circuit, circuit / "sized.toml", block.context(space, config))
+    return space, config, block, decks
 
 
 def owners(corners, count):
@@ -152,15 +138,10 @@ def owners(corners, count):
 class Fitness:
     """Scores candidates of a design space over a set of corners through kept sessions."""
 
-    def __init__(self, circuit=CIRCUIT, corners=deck.CORNERS, workers=None, folder=FOLDER):
+    def __init__(self, circuit, corners=deck.CORNERS, workers=None, folder=FOLDER):
         circuit = Path(circuit)
-        self.space, self.config, self.decks = setup(circuit)
-        self.corners = tuple(corners)
-        for corner in self.corners:
-            if corner not in deck.CORNERS:
-                raise deck.DeckError(f"unknown corner {corner!r}, expected one of {', '.join(deck.CORNERS)}")
-        if not self.corners:
-            raise deck.DeckError("no corner to score at")
+        self.space, self.config, self.block, self.decks = setup(circuit)
+        self.corners = deck.check_corners(corners)
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cache = {}
@@ -237,18 +218,18 @@ class Fitness:
             answer = answers[corner]
             try:
                 if isinstance(answer, ngspice.SessionError):
-                    raise metrics.Failed(answer.stage, answer.reason)
-                corners[corner] = metrics.corner_figures(answer, self.config)
-            except metrics.Failed as failure:
-                stage = failure.stage if failure.stage in metrics.STAGES else "session"
-                failures.append((metrics.STAGES.index(stage), corner, failure.reason))
+                    raise Failed(answer.stage, answer.reason)
+                corners[corner] = self.block.figures(answer, self.config)
+            except Failed as failure:
+                stage = failure.stage if failure.stage in STAGES else "session"
+                failures.append((STAGES.index(stage), corner, failure.reason))
         if failures:
             index, corner, reason = min(failures)
-            stage = metrics.STAGES[index]
-            return Result(key, metrics.failure_score(stage, self.config), stage, f"{corner}: {reason}", corners, area_um2=footprint)
-        worst = metrics.worst(corners)
-        score, terms = metrics.score(worst, footprint, self.config)
-        return Result(key, score, corners=corners, worst=worst, terms=terms, area_um2=footprint)
+            stage = STAGES[index]
+            return Result(key, failure_score(stage, self.config), stage, f"{corner}: {reason}", corners, area_um2=footprint)
+        picks = worst(corners)
+        total, terms = score(picks, footprint, self.config)
+        return Result(key, total, corners=corners, worst=picks, terms=terms, area_um2=footprint)
 
     def cpu_seconds(self):
         return sum(worker.cpu_seconds() for worker in self.workers)

@@ -1,12 +1,12 @@
 """Simulated annealing of LAMPS, with re-annealing to the initial temperature."""
 
 import math
-import numbers
 from dataclasses import dataclass
 
 import numpy
 
-from lamps.optim import OptimError, Run, fold, generator, merged
+from ..checks import is_count, is_finite
+from .run import OptimError, Run, fold, generator, merged
 
 DEFAULTS = {
     "initial_temperature": 2.0,
@@ -70,7 +70,7 @@ def checked(configuration):
 
     def number(name):
         value = settings[name]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        if not is_finite(value):
             raise OptimError(f"SA {name} = {value!r}; allowed is {ALLOWED[name]}")
         return float(value)
 
@@ -84,9 +84,7 @@ def checked(configuration):
         "initial_temperature": initial_temperature > floor,
         "cooling": 0.0 < cooling < 1.0,
         "step": 0.0 < step <= 1.0,
-        "reanneal_after": not isinstance(reanneal_after, bool)
-        and isinstance(reanneal_after, numbers.Integral)
-        and reanneal_after >= 1,
+        "reanneal_after": is_count(reanneal_after) and reanneal_after >= 1,
     }
     for name, inside in ranges.items():
         if not inside:

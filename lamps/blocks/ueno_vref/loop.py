@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, ngspice
+from ...spice import deck, ngspice
+from ...tables import table as text_table
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[3]
 DECK = ROOT / "benches" / "stability.sp"
 NETLIST = Path("build/views/ueno_vref.spice")
 FOLDER = Path("build/stability")
@@ -406,16 +407,12 @@ def table(results):
             number(figures and figures.gm_db, "{:.1f}"),
             result.error or ("" if result.passed else f"below {LEAST_MARGIN_DEG} degrees"),
         ])
-    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]) - 1)]
-    return "\n".join("  ".join([cell.rjust(width) for cell, width in zip(row, widths)] + [row[-1]]).rstrip()
-                     for row in rows)
+    return text_table(rows, note=True)
 
 
 def sweep(netlist, corners, temperatures, supplies, jobs, folder):
     """Every combination, at most jobs ngspice at once; prints the table and returns the exit code."""
-    for corner in corners:
-        if corner not in deck.CORNERS:
-            raise LoopError(f"unknown corner {corner!r}, expected one of {', '.join(deck.CORNERS)}")
+    deck.check_corners(corners)
     if jobs < 1:
         raise LoopError(f"--jobs {jobs} runs nothing")
     netlist = Path(netlist)

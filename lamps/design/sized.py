@@ -1,11 +1,10 @@
 """Reading a sized design: one entry per device, with the ties expanded."""
 
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
-from .layout.mos import SizeError, check_size, snap
-from .layout.tech import CAPACITORS
+from ..checks import is_count, is_number, read_toml
+from ..layout.mos import SizeError, check_size, snap
+from ..layout.tech import CAPACITORS
 
 KEYS = {"model", "w", "l", "units", "fingers", "stack"}
 
@@ -27,13 +26,7 @@ class Device:
 
 def load(path, required=()):
     """Read sized.toml into a dict of Device, refusing anything not drawable."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizedError(f"{path}: no such sized design")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizedError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, SizedError, "sized design")
     if not data:
         raise SizedError(f"{path}: holds no device")
     devices = {}
@@ -60,11 +53,11 @@ def read_device(name, entry):
         raise SizedError(f"{name} lacks {', '.join(sorted(missing))}")
     for key in ("w", "l"):
         value = entry[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if not is_number(value) or not value > 0:
             raise SizedError(f"{name}.{key} = {value!r} is not a length in um")
     for key in ("units", "fingers", "stack"):
         value = entry.get(key, 1)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        if not is_count(value) or value < 1:
             raise SizedError(f"{name}.{key} = {value!r} is not a count of at least 1")
     model = entry["model"]
     if not isinstance(model, str):

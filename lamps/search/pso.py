@@ -1,11 +1,11 @@
 """Particle swarm of LAMPS, with informants drawn at random every iteration."""
 
 import math
-import numbers
 
 import numpy
 
-from lamps.optim import OptimError, Run, generator, merged
+from ..checks import is_count, is_finite
+from .run import OptimError, Run, generator, merged
 
 DEFAULTS = {
     "particles_per_dimension": 2,
@@ -39,7 +39,7 @@ def checked(configuration):
 
     for name in ("particles_per_dimension", "informants"):
         value = settings[name]
-        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        if not is_count(value) or value < 1:
             refuse(name)
         settings[name] = int(value)
     ranges = {
@@ -51,9 +51,7 @@ def checked(configuration):
     }
     for name, inside in ranges.items():
         value = settings[name]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-            refuse(name)
-        if not inside(value):
+        if not is_finite(value) or not inside(value):
             refuse(name)
         settings[name] = float(value)
     return settings

@@ -8,12 +8,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .report import table
+from ...spice.deck import CORNERS
+from ...tables import table
 
 CONFIG = "signoff/ueno_vref.toml"
 BENCH = "region"
 RUNS = Path("build/signoff/ueno_vref.sim.region/spec/region")
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 125)
 SUPPLY = 1.4
 SAMPLES = 40

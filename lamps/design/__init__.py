@@ -1,0 +1,1 @@
+"""Design spaces, sized designs and the netlists rendered from them."""

@@ -1,0 +1,99 @@
+"""The score of a candidate from its figures at every corner, and the failure scores."""
+
+import math
+from typing import NamedTuple
+
+from ..checks import is_finite
+from .config import FitnessError
+
+STAGES = ("session", "op", "current", "tc", "line")
+
+# Figures picked at their greatest and least, and those reported beside a pick
+GREATEST = ("tc_ppm", "rl_ppm", "idd_ua", "im_greatest")
+LEAST = ("im_least", "region")
+ALONGSIDE = {"rl_ppm": "rl_temperature", "region": "region_device"}
+
+
+class Failed(Exception):
+    """A candidate that cannot be judged, and the stage it reached."""
+
+    def __init__(self, stage, reason):
+        if stage not in STAGES:
+            raise FitnessError(f"unknown stage {stage!r}, expected one of {', '.join(STAGES)}")
+        super().__init__(f"{stage}: {reason}")
+        self.stage = stage
+        self.reason = reason
+
+
+class Pick(NamedTuple):
+    value: object
+    corner: str
+
+
+def worst(figures_by_corner):
+    """The worst of each figure over the corners, with the corner that gave it."""
+    if not figures_by_corner:
+        raise FitnessError("no corner to pick the worst figures from")
+    needed = [*GREATEST, *LEAST, *ALONGSIDE.values(), "vref"]
+    for corner, figures in figures_by_corner.items():
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise FitnessError(f"corner {corner} lacks {', '.join(missing)}")
+    corners = list(figures_by_corner)
+
+    def pick(name, better):
+        chosen = corners[0]
+        for corner in corners[1:]:
+            if better(figures_by_corner[corner][name], figures_by_corner[chosen][name]):
+                chosen = corner
+        return Pick(figures_by_corner[chosen][name], chosen)
+
+    picks = {}
+    for name in GREATEST:
+        picks[name] = pick(name, lambda value, held: value > held)
+    for name in LEAST:
+        picks[name] = pick(name, lambda value, held: value < held)
+    picks["vref_least"] = pick("vref", lambda value, held: value < held)
+    picks["vref_greatest"] = pick("vref", lambda value, held: value > held)
+    for name, beside in ALONGSIDE.items():
+        corner = picks[name].corner
+        picks[beside] = Pick(figures_by_corner[corner][beside], corner)
+    return picks
+
+
+def score(worst, area_um2, config):
+    """The score of a simulated candidate and its terms, held at or below the ceiling."""
+    targets = config.targets
+    weights = config.weights
+    figures = {name: worst[name].value for name in
+               ("tc_ppm", "rl_ppm", "idd_ua", "vref_least", "vref_greatest", "region")}
+    figures["area_um2"] = area_um2
+    for name, value in figures.items():
+        if not is_finite(value) or value < 0:
+            raise FitnessError(f"{name} = {value!r} is not a finite figure at or above zero")
+    if area_um2 == 0:
+        raise FitnessError("area_um2 is zero, and a drawn block has an area")
+
+    def ratio_term(weight, figure, target):
+        ratio = figure / target
+        return weight * (ratio + weights.excess * max(0.0, ratio - 1))
+
+    low, high = targets.vref_low, targets.vref_high
+    least = config.region.least
+    terms = {
+        "tc": ratio_term(weights.tc, figures["tc_ppm"], targets.tc_ppm),
+        "rl": ratio_term(weights.rl, figures["rl_ppm"], targets.rl_ppm),
+        "power": ratio_term(weights.power, figures["idd_ua"], targets.idd_ua),
+        "area": ratio_term(weights.area, area_um2, targets.area_um2),
+        "vref": weights.vref * (max(0.0, (low - figures["vref_least"]) / low)
+                                + max(0.0, (figures["vref_greatest"] - high) / high)),
+        "region": weights.region * max(0.0, (least - figures["region"]) / least),
+    }
+    return min(math.fsum(terms.values()), config.ceiling), terms
+
+
+def failure_score(stage, config):
+    """A finite score for a candidate that failed at stage, higher the earlier it failed."""
+    if stage not in STAGES:
+        raise FitnessError(f"unknown stage {stage!r}, expected one of {', '.join(STAGES)}")
+    return config.ceiling * (1 + len(STAGES) - STAGES.index(stage))

@@ -1,0 +1,1 @@
+"""The optimisers, the interface they run through, and their benchmark."""

@@ -1,0 +1,1 @@
+"""ngspice decks of the fitness and the sessions that run them."""

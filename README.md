@@ -31,14 +31,19 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `make score` | `lamps score` on the hand-sized design |
 | `make bench-fitness` | the benchmark of kept ngspice sessions against a fresh `ngspice -b` per candidate and corner, not a test |
 | `make bench-optim` | the optimisers' own CPU time per evaluation against one simulation, not a test |
-| `make test-metrics` | the tests of `lamps.metrics` alone, as the planted fault `tc_minmax_swapped` runs them |
+| `make test-figures` | the tests of the figures of `ueno_vref` alone, as the planted fault `tc_minmax_swapped` runs them |
 | `make test` | pytest, the builds, `signoff/pending` and both sign-off runs |
 
 ## Layout
 
 | Path | Holds |
 |---|---|
-| `lamps/` | the package: `layout` (device, row, ring, stack and test-row generators, area model), `netlist`, `sized`, `space`, the fitness function in `deck`, `ngspice`, `metrics` and `fitness`, the loop-gain and region checks in `loop` and `region`, and the optimisers in `optim`, `ga`, `sa` and `pso` |
+| `lamps/design/` | design spaces, sized designs, the netlist renderer and the area model |
+| `lamps/spice/` | the fitness decks and the kept ngspice sessions |
+| `lamps/fitness/` | the workers, the fitness configuration, the score, the block registry and the session benchmark |
+| `lamps/search/` | the optimisers (GA, SA, PSO), the run interface they share and their benchmark |
+| `lamps/blocks/ueno_vref/` | the figures of the reference from the session's prints, and its loop-gain and region checks |
+| `lamps/layout/` | the device, row, ring, stack and test-row generators |
 | `circuits/ueno_vref/` | the design space, the sized design, the netlist templates of the block and the stack, and the fitness targets, deck and measure templates |
 | `benches/` | the benches that signoff runs, and in `hand/` the decks behind the hand calculation |
 | `circuits/mos_bins/` | the sizes and the netlist template of the test rows |
