@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -24,22 +25,47 @@ def sized_path():
 
 PENDING = ROOT / "signoff" / "pending"
 MISS = "lamps:misses:"
+TEST_FILE = re.compile(r"(tests/test_\w+\.py)$")
 
 
 def listed_misses():
-    """Cases listed in signoff/pending as misses, with their reasons."""
+    """Cases listed in signoff/pending as misses: each id with its reason and the test file it names last."""
     misses = {}
     for line in PENDING.read_text().splitlines():
-        if line.startswith(MISS):
-            key, _, reason = line.partition(" ")
-            misses[key.removeprefix(MISS)] = reason.strip()
+        if not line.startswith(MISS):
+            continue
+        key, _, reason = line.partition(" ")
+        reason = reason.strip()
+        found = TEST_FILE.search(reason)
+        if not found:
+            raise pytest.UsageError(f"{PENDING}: {key} does not end its reason with the test file of the case")
+        if not (ROOT / found.group(1)).is_file():
+            raise pytest.UsageError(f"{PENDING}: {key} names {found.group(1)}, which does not exist")
+        misses[key.removeprefix(MISS)] = (reason, found.group(1))
     return misses
 
 
 def pytest_collection_modifyitems(config, items):
-    # A listed miss is expected to fail, and strictly: once it passes, its row must go.
+    # A listed miss must fail by its assertion, and strictly: once it passes, its row must go.
+    # Any other exception in its body is an error of the test, not the miss.
     misses = listed_misses()
+    matched = set()
+    files = set()
     for item in items:
+        path = item.path.relative_to(ROOT).as_posix()
+        files.add(path)
         callspec = getattr(item, "callspec", None)
-        if callspec is not None and callspec.id in misses:
-            item.add_marker(pytest.mark.xfail(reason=misses[callspec.id], strict=True))
+        if callspec is None or callspec.id not in misses:
+            continue
+        reason, file = misses[callspec.id]
+        if file != path:
+            raise pytest.UsageError(f"{PENDING}: {MISS}{callspec.id} names {file}, and the case is in {path}")
+        item.add_marker(pytest.mark.xfail(reason=reason, strict=True, raises=AssertionError))
+        matched.add(callspec.id)
+
+    # A run that names single cases by their node ids does not collect every case of its files.
+    chosen = {argument.split("::")[0] for argument in config.args if "::" in argument}
+    unmatched = [key for key, (_, file) in misses.items()
+                 if key not in matched and file in files and not any(part.endswith(file) for part in chosen)]
+    if unmatched:
+        raise pytest.UsageError(f"{PENDING}: listed misses match no test case: {', '.join(sorted(unmatched))}")
