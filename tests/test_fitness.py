@@ -96,6 +96,7 @@ def test_killed_session_is_restarted_and_its_candidate_failed(scorer, hand, tmp_
         (ngspice.SessionError("tc", "no answer after 2400 polls"), "tc"),
         (ngspice.SessionError("session", "ngspice stopped before it took the commands"), "session"),
         ({"op_vref": [0.78]}, "op"),
+        (ngspice.SessionError("warmup", "ngspice said: Error: no such vector"), "session"),
     ],
 )
 def test_failed_corner_scores_by_its_stage(scorer, hand, answer, stage):
@@ -103,6 +104,13 @@ def test_failed_corner_scores_by_its_stage(scorer, hand, answer, stage):
     assert result.stage == stage
     assert result.score == failure_score(stage, scorer.config)
     assert math.isfinite(result.score) and result.score > scorer.config.ceiling
+
+
+def test_unknown_stage_of_a_session_keeps_its_name_in_the_reason(scorer, hand):
+    answer = ngspice.SessionError("warmup", "ngspice said: Error: no such vector")
+    result = scorer.judge(("key",), scorer.space.sizes(hand[1]), {"tt": answer})
+    assert result.stage == "session"
+    assert result.reason == "tt: warmup: ngspice said: Error: no such vector"
 
 
 def test_unknown_corner_is_refused(root, tmp_path):

@@ -1,21 +1,16 @@
 import importlib
 import math
-from pathlib import Path
 
 import numpy
 import pytest
 
 from lamps.search.run import Evaluation, History, OptimError, Run, fold, generator, merged
 
-OPTIMISERS = ["lamps.search.ga", "lamps.search.sa", "lamps.search.pso"]
-PACKAGE = Path(__file__).resolve().parent.parent / "lamps" / "search"
+OPTIMISERS = ["ga", "sa", "pso"]
 
 
 def optimiser(name):
-    # Skip only a module whose file does not exist yet, so that a written one that fails to import fails.
-    if (PACKAGE / f"{name.removeprefix('lamps.search.')}.py").exists():
-        return importlib.import_module(name)
-    return pytest.importorskip(name, reason=f"{name} is not written yet")
+    return importlib.import_module(f"lamps.search.{name}")
 
 
 class Counted:

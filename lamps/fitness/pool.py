@@ -109,9 +109,6 @@ class Worker(threading.Thread):
         for corner in list(self.sessions):
             self.drop(corner)
 
-    def cpu_seconds(self):
-        return sum(session.cpu_seconds() for session in self.sessions.values() if session.alive)
-
 
 def setup(circuit):
     """The design space, fitness configuration, registered block and decks of a block's folder."""
@@ -216,13 +213,17 @@ class Fitness:
         failures = []
         for corner in self.corners:
             answer = answers[corner]
+            # A session marks its own stages, so a stage the score does not grade counts as the session's.
+            if isinstance(answer, ngspice.SessionError):
+                if answer.stage in STAGES:
+                    failures.append((STAGES.index(answer.stage), corner, answer.reason))
+                else:
+                    failures.append((STAGES.index("session"), corner, f"{answer.stage}: {answer.reason}"))
+                continue
             try:
-                if isinstance(answer, ngspice.SessionError):
-                    raise Failed(answer.stage, answer.reason)
                 corners[corner] = self.block.figures(answer, self.config)
             except Failed as failure:
-                stage = failure.stage if failure.stage in STAGES else "session"
-                failures.append((STAGES.index(stage), corner, failure.reason))
+                failures.append((STAGES.index(failure.stage), corner, failure.reason))
         if failures:
             index, corner, reason = min(failures)
             stage = STAGES[index]
@@ -230,6 +231,3 @@ class Fitness:
         picks = worst(corners)
         total, terms = score(picks, footprint, self.config)
         return Result(key, total, corners=corners, worst=picks, terms=terms, area_um2=footprint)
-
-    def cpu_seconds(self):
-        return sum(worker.cpu_seconds() for worker in self.workers)

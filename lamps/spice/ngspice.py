@@ -129,11 +129,6 @@ class Session:
         lines, self.buffer = read(self.process, self.buffer, sentinel, polls)
         return lines
 
-    def cpu_seconds(self):
-        """CPU time of the running process, user and system, from /proc."""
-        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
     def close(self):
         if self.process is None:
             return
