@@ -38,8 +38,9 @@ covers the finding, or says that the part is not built yet.
      - Series counts are constants of the topology. Only lengths, widths and parallel counts vary.
      - ``tests/test_space.py`` shows that ``lamps.space`` refuses a series count as a variable, in
        both forms, and that every variable of ``circuits/ueno_vref/space.toml`` sizes only widths,
-       lengths and parallel counts. ``benches/hand/trim_w7.sp`` changes a width of the parametric
-       netlist through ``alterparam``. The fitness tests are not built yet.
+       lengths and parallel counts. ``tests/test_fitness.py`` scores two vectors that differ only in
+       KN, and two that differ only in M35, through ``alterparam`` in a kept session, and finds the
+       core current changed by more than 1 % each time.
    * - R4
      - ``m=k`` without ``mult=k`` gives k parallel units the mismatch of one.
      - medium
@@ -75,7 +76,8 @@ covers the finding, or says that the part is not built yet.
        accepts one device of another width.
      - ``tests/test_array.py`` and ``tests/test_stack.py`` draw a row with Mn4 at half width, and
        ``tests/test_stack_ideal.py`` compares the shift on ideal current sources with the hand
-       figure. The fault entry waits for the ``tc`` bench and stays in ``signoff/pending``.
+       figure. The fault ``mn4_w_halved`` is entered in ``signoff/ueno_vref.toml``, and every
+       ``signoff run`` of ``make test`` checks that ``spec:tc`` catches it.
    * - R9
      - With the start-up removed, the settling measure finds nothing and voids the run, so the DC
        figure of the same bench is never judged.
@@ -196,7 +198,8 @@ answered yet.
      - ``startup``, ``startup_supply``, the rows ``startup_mismatch_ss`` and
        ``startup_mismatch_fs`` on 20 samples at the two slowest points of the nominal die, and
        ``startup_crossing``, all met on the schematic within 77.8 us. ``make stability`` keeps
-       55.8 degrees. The hand calculation and the branches tried are in ``doc/ueno_vref.rst``.
+       55.8 degrees. The hand calculation is in ``doc/ueno_vref.rst``, and the branches tried are in
+       its History of the design.
    * - R16
      - ``dcstart`` voids its runs on mismatch samples with a point of the sweep solved afresh at
        the turn-on.

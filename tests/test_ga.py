@@ -198,3 +198,15 @@ def test_every_generation_is_one_batch():
 
     ga.minimise(objective, 5, 1000, 1, population=99, subpopulations=3)
     assert sizes == [99] * 10 + [10]
+
+
+@pytest.mark.parametrize("blend, kept", [(0.366, True), (0.3, False), (0.45, False)])
+def test_blend_keeps_the_variance_only_near_0_366(blend, kept):
+    # Children of random pairs drawn from a normal population, whose variance is 1
+    rng = numpy.random.default_rng(5)
+    first, second = rng.standard_normal((2, 200000, 1))
+    sons, daughters = ga.crossover(rng, first, second, blend)
+    ratio = numpy.var(numpy.concatenate([sons, daughters]))
+    expected = 0.5 + (1 + 2 * blend) ** 2 / 6
+    assert ratio == pytest.approx(expected, rel=0.01)
+    assert bool(abs(ratio - 1) < 0.01) is kept

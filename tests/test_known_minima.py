@@ -1,4 +1,4 @@
-"""Each optimiser at its defaults reaches the known minimum of the sympy-built test functions."""
+"""Each optimiser at its defaults against the known minimum of the sympy-built test functions; a missed case stays a listed miss."""
 
 import importlib
 import math

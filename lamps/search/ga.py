@@ -123,8 +123,9 @@ def crossover(rng, first, second, blend):
     """Blend crossover BLX-alpha of the rows of first and second, two children for each pair.
 
     Each gene of a child is drawn uniformly from the span of its parents widened by blend times
-    that span on either side. The draws shrink as an island converges, and a blend below one
-    half keeps the island contracting quickly enough for a budget of ten generations.
+    that span on either side. Under random mating the children keep the parents' variance at a
+    blend of (sqrt(3) - 1) / 2, about 0.366, and lose some of it below that, so the default of
+    0.3 lets an island contract even before selection acts.
     """
     low = numpy.minimum(first, second)
     span = numpy.maximum(first, second) - low
