@@ -34,14 +34,17 @@ else
   quit 1
 end
 
+* The sweeps start at 1 mHz, well below the dominant pole near 1 Hz, because the count of
+* encirclements takes T at the lowest frequency as its value at DC.
+
 * Voltage injection
-ac dec 200 1 100meg
+ac dec 200 1m 100meg
 wrdata loop_voltage.txt v(pgate_amplifier) v(pgate_mirror) i(vprobe)
 
 * Current injection
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 200 1 100meg
+ac dec 200 1m 100meg
 wrdata loop_current.txt v(pgate_amplifier) v(pgate_mirror) i(vprobe)
 .endc
 .end
