@@ -84,7 +84,8 @@ def test_right_half_plane_zero_by_hand():
 
 def test_phase_is_unwrapped_from_the_low_end():
     # Three poles at 1 kHz: |T| = 1 where 1 + x^2 = 100, x = 9.95, and the phase is then
-    # -3 atan(9.95) = -252.8 degrees. Wrapped, it would read +107.2 and a margin of 287.
+    # -3 atan(9.95) = -252.8 degrees. Wrapped, it would read +107.2 and a margin of 287. Over the
+    # whole contour 1 + T turns twice clockwise, once for each closed-loop pole in the right half-plane.
     loop_gain = 1000 / (1 + S / (2 * np.pi * 1e3)) ** 3
     result = loop.margins(FREQUENCY, loop_gain)
 
@@ -93,8 +94,8 @@ def test_phase_is_unwrapped_from_the_low_end():
     assert result.pm_deg == pytest.approx(-72.8, abs=0.1)
     assert result.gm_hz == pytest.approx(math.sqrt(3) * 1e3, rel=1e-3)
     assert result.gm_db == pytest.approx(-20 * math.log10(1000 / 8), abs=0.01)
-    assert result.encirclements == -1
-    assert loop.refusal(result) is None
+    assert result.encirclements == -2
+    assert "twice clockwise" in loop.refusal(result)
 
 
 @pytest.mark.parametrize("margin, passed", [(44.9, False), (45.1, True)])
@@ -147,12 +148,88 @@ def test_least_gain_margin_of_two_phase_crossings(first, second):
 def test_open_loop_right_half_plane_poles_are_refused():
     # T = 10 (s + 1) / ((s - 1) (s - 2)), with s in units of 2 pi 1 kHz, has two poles in the
     # right half-plane, and 1 + T = (s^2 + 7 s + 12) / ((s - 1) (s - 2)) has its zeros at -3 and
-    # -4: a stable loop whose curve turns once counterclockwise about -1, and whose phase rises.
+    # -4: a stable loop whose curve turns twice counterclockwise about -1 over the whole contour,
+    # and whose phase rises.
     s = S / (2 * np.pi * 1e3)
     result = loop.margins(FREQUENCY, 10 * (s + 1) / ((s - 1) * (s - 2)))
-    assert result.encirclements == 1
+    assert result.encirclements == 2
     assert result.pm_deg > 180
     assert "right-half-plane poles" in loop.refusal(result)
+
+
+# The whole Nyquist contour, on a sweep from 1 mHz where T of these loops is real
+
+WIDE = np.logspace(-3, 8, 11 * 100 + 1)
+
+
+def test_one_right_half_plane_pole_is_refused():
+    # T = 10 / (s - 1), with s in units of 2 pi 1 kHz, crosses unity at sqrt(99) kHz with a phase of
+    # -(180 - atan(sqrt(99))) = -95.74 degrees, so it reads 84.26 degrees of margin. It is -10 at DC,
+    # and 1 + T = (s + 9) / (s - 1) turns half a turn counterclockwise over the positive frequencies,
+    # once over the whole contour.
+    s = 1j * WIDE / 1e3
+    result = loop.margins(WIDE, 10 / (s - 1))
+    reason = loop.refusal(result)
+    assert reason is not None and "negative" in reason
+    assert result.pm_deg == pytest.approx(84.26, abs=0.01)
+    assert result.encirclements == 1
+
+
+def test_two_right_half_plane_poles_are_refused():
+    # T = 100 / ((s/w1 - 1) (s/w2 - 1)), with w1 = 2 pi 1 kHz and w2 = 2 pi 10 kHz, is 100 at DC and
+    # its phase rises by atan(10 x) + atan(x) with x = f / 10 kHz. |T| = 1 where
+    # (1 + 100 x^2) (1 + x^2) = 10^4, at x = 3.0834, where the phase has risen to 160.17 degrees.
+    # The curve never reaches the negative real axis, so 1 + T does not encircle the origin, yet
+    # 1 + T = 0 at the roots of s^2 - (w1 + w2) s + 101 w1 w2, both in the right half-plane.
+    s = 2j * np.pi * WIDE
+    loop_gain = 100 / ((s / (2 * np.pi * 1e3) - 1) * (s / (2 * np.pi * 1e4) - 1))
+    result = loop.margins(WIDE, loop_gain)
+    reason = loop.refusal(result)
+    assert reason is not None and "right-half-plane poles" in reason
+    assert result.crossover_hz == pytest.approx(30833.8, rel=1e-4)
+    assert result.pm_deg == pytest.approx(180 + 160.17, abs=0.01)
+    assert result.encirclements == 0
+
+
+def test_negative_loop_gain_at_dc_is_refused():
+    # T = -10 / (s + 1), with s in units of 2 pi 1 kHz: positive feedback at DC, and 1 + T =
+    # (s - 9) / (s + 1) turns half a turn clockwise over the positive frequencies, which the
+    # count over those alone rounds to none. Its phase falls from 180 to 95.74 degrees at crossover.
+    s = 1j * WIDE / 1e3
+    result = loop.margins(WIDE, -10 / (s + 1))
+    reason = loop.refusal(result)
+    assert reason is not None and "negative" in reason
+    assert result.pm_deg == pytest.approx(275.74, abs=0.01)
+    assert result.encirclements == -1
+
+
+def test_stable_two_pole_loop_over_the_whole_contour():
+    # 1000 / ((1 + s/p1) (1 + s/p2)) with poles at 10 Hz and 10 kHz crosses unity at 7861.5 Hz with
+    # 180 - atan(786.15) - atan(0.78615) = 51.90 degrees of margin. From 1 mHz, where T lags by
+    # 0.006 degrees, 1 + T turns by nothing over the whole contour.
+    s = 2j * np.pi * WIDE
+    loop_gain = 1000 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e4)))
+    result = loop.margins(WIDE, loop_gain)
+    assert loop.refusal(result) is None
+    assert result.crossover_hz == pytest.approx(7861.5, rel=1e-4)
+    assert result.pm_deg == pytest.approx(51.90, abs=0.01)
+    assert result.turn_deg == pytest.approx(0, abs=0.05)
+    assert result.encirclements == 0
+
+
+def test_turn_off_a_whole_number_is_undecided():
+    # The two-pole loop above, measured only from 200 Hz, where T = 1.50 - 49.91j and 1 + T lies at
+    # -87.14 degrees. Over the whole contour 1 + T turns by 2 x 87.14 = 174.27 degrees, near half a
+    # turn, because the lowest frequency no longer stands in for DC.
+    frequency = np.logspace(math.log10(200), 8, 571)
+    s = 2j * np.pi * frequency
+    loop_gain = 1000 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e4)))
+    result = loop.margins(frequency, loop_gain)
+    reason = loop.refusal(result)
+    assert reason is not None and "undecided" in reason
+    assert result.pm_deg == pytest.approx(51.90, abs=0.01)
+    assert result.turn_deg == pytest.approx(174.27, abs=0.01)
+    assert result.encirclements is None
 
 
 def test_margins_refuse_garbled_input():
@@ -168,7 +245,7 @@ def test_margins_refuse_garbled_input():
 def test_worst_point_in_both_orders(order):
     results = []
     for corner, margin in zip(("ss", "ff"), order):
-        results.append(loop.Result(loop.Point(corner, 27, 1.8), 1.0, loop.Margins(80, 1e4, margin, None, None, 0)))
+        results.append(loop.Result(loop.Point(corner, 27, 1.8), 1.0, loop.Margins(80, 0, 1e4, margin, None, None, 0)))
     results.append(loop.Result(loop.Point("tt", 27, 1.8), error="ngspice failed"))
     least = loop.worst(results)
     assert least.margins.pm_deg == 20.0

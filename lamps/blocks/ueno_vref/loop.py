@@ -35,6 +35,8 @@ LEAST_POINTS_PER_DECADE = 100
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (1.4, 1.8, 2.0)
 LEAST_MARGIN_DEG = 45
+# Room for T a few degrees off real at the lowest frequency
+TURN_TOLERANCE_DEG = 20
 CORE_WINDOW = (0.5, 2)
 
 # Same start-up file as signoff writes for sky130, so that both modes simulate alike
@@ -243,11 +245,20 @@ def loop_gain(voltage_run, current_run):
 @dataclass(frozen=True)
 class Margins:
     lf_gain_db: float
+    lf_phase_deg: float
     crossover_hz: float
     pm_deg: float
     gm_db: float | None
     gm_hz: float | None
-    encirclements: int
+    turn_deg: float
+
+    @property
+    def encirclements(self):
+        """Whole turns of 1 + T about the origin, or None when the turn is not near a whole number."""
+        turns = round(self.turn_deg / 360)
+        if abs(self.turn_deg - 360 * turns) > TURN_TOLERANCE_DEG:
+            return None
+        return turns
 
 
 def crossings(values, level):
@@ -270,7 +281,11 @@ def margins(frequency, loop):
     The crossover is where |T| falls through 1, interpolated in log frequency; of several
     the one with the least phase margin is given. The phase is unwrapped from the lowest
     frequency. The gain margin is the least over the crossings of -180 degrees, or None.
-    Encirclements count the turns of 1 + T about the origin, counterclockwise positive.
+
+    The turn of 1 + T about the origin is taken over the whole Nyquist contour and counted
+    counterclockwise positive. Nyquist's Z = N + P counts N, the encirclements of -1 by T,
+    clockwise, so N is minus this count. P, the open-loop poles in the right half-plane, is not
+    known from T, so refusal() refuses any whole turn in either sense.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -300,18 +315,44 @@ def margins(frequency, loop):
         gm_db, gm_hz = min((-between(gain, index, fraction), 10 ** between(logf, index, fraction))
                            for index, fraction in flips)
 
-    turn = np.degrees(np.unwrap(np.angle(1 + loop)))
-    encirclements = round((turn[-1] - turn[0]) / 360)
-    return Margins(float(gain[0]), float(crossover_hz), float(pm_deg),
+    # Turn over the whole contour
+    # T at -f is the conjugate of T at f, so the negative frequencies turn 1 + T as far as the
+    # positive ones. The arcs that close the contour through DC and through infinity add nothing
+    # as long as T is real and positive at the lowest frequency, which stands in for DC, and |T| is
+    # below 1 at the highest, where 1 + T is near 1. A total off a whole number of turns means that
+    # one of the two does not hold, and the count is left undecided.
+    angle = np.degrees(np.unwrap(np.angle(1 + loop)))
+    turn_deg = 2 * (angle[-1] - angle[0])
+    return Margins(float(gain[0]), float(phase[0]), float(crossover_hz), float(pm_deg),
                    None if gm_db is None else float(gm_db), None if gm_hz is None else float(gm_hz),
-                   int(encirclements))
+                   float(turn_deg))
 
 
 def refusal(result):
     """Why a margin cannot judge stability, or None."""
-    if result.encirclements > 0:
-        turns = "once" if result.encirclements == 1 else f"{result.encirclements} times"
-        return f"1 + T turns {turns} counterclockwise about the origin: T has right-half-plane poles and no phase margin applies"
+    if abs(result.lf_phase_deg) > 90:
+        return (f"T is negative at the lowest frequency, at {result.lf_phase_deg:.1f} degrees: "
+                "the loop is positive feedback at DC and no margin applies")
+
+    count = result.encirclements
+    if count is None:
+        return (f"1 + T turns {result.turn_deg / 360:.2f} times about the origin over the Nyquist contour, "
+                f"so the count is undecided: T lies at {result.lf_phase_deg:.1f} degrees at the lowest frequency "
+                "and must be real there, with |T| well below 1 at the highest")
+    if count:
+        times = {1: "once", 2: "twice"}.get(abs(count), f"{abs(count)} times")
+        if count > 0:
+            return (f"1 + T turns {times} counterclockwise about the origin: T has at least {count} "
+                    "right-half-plane poles and no phase margin applies")
+        return (f"1 + T turns {times} clockwise about the origin: the closed loop has at least {-count} "
+                "right-half-plane poles")
+
+    # Two right-half-plane poles can lift the phase without the curve ever reaching -1, as in
+    # 100 / ((s/w1 - 1)(s/w2 - 1)), whose closed loop has both its poles in the right half-plane.
+    # A phase that leads at crossover is refused for that reason.
+    if result.pm_deg > 180:
+        return (f"T leads by {result.pm_deg - 180:.1f} degrees at crossover, as right-half-plane poles "
+                "make it, and no phase margin applies")
     return None
 
 
