@@ -327,9 +327,11 @@ Loop and headroom
 
 The loop and the headroom are judged by two checks of our own beside signoff, since the loop gain
 needs the block broken at ``pgate`` and the region figures have no row of the specification.
-``make stability`` runs the ``stability`` bench at 45 points and ``make
-region`` runs ``region`` through ``signoff sim`` at 1.4 V, and each fails CI if a point misses. Both
-were run at commit feac28c, on the block as the Design section gives it.
+``make stability`` runs the ``stability`` bench at 45 points and ``make region`` runs ``region``
+through ``signoff sim`` at 1.4 V, and each fails CI if a point misses. The region check takes the
+units from the four lists of the bench, and fails a run whose log leaves out a figure of a listed
+unit, prints one twice or garbled, prints a name the bench does not list, or carries an ngspice
+error. Both were run at commit feac28c, on the block as the Design section gives it.
 
 ============================  =========================  ==================  ======================  ===================
 Check                         Figure                     Worst value         Where                   Limit

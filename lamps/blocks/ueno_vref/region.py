@@ -13,6 +13,7 @@ from ...tables import table
 
 CONFIG = "signoff/ueno_vref.toml"
 BENCH = "region"
+DECK = Path("benches/region.sp")
 RUNS = Path("build/signoff/ueno_vref.sim.region/spec/region")
 TEMPERATURES = (-40, 125)
 SUPPLY = 1.4
@@ -21,11 +22,26 @@ SAMPLE_CORNERS = ("ss", "sf")
 SAMPLE_TEMPERATURE = -40
 LEAST_MARGIN_MV = 0.0
 
+LISTS = ("pfet_saturated", "pfet_other", "nfet_saturated", "nfet_other")
+LIST_LINE = re.compile(r"^set\s+(\w+)\b(.*)$")
+LIST_BODY = re.compile(r"^\s*=\s*\(([^()]*)\)\s*$")
+UNIT = re.compile(r"^[a-z][a-z0-9_]*$")
+
 LINE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"(?<!\w)(sat_|ic_|im_ratio)")
+# A stepping warning such as "Dynamic gmin stepping failed" is allowed, since a later method
+# may still find the operating point. ngspice drops a line it cannot read with a warning that
+# ends in "ignored".
+ERROR = re.compile(
+    r"error|fatal|abort|segmentation|not parsed|ignored|not found|no such|could not|can't|cannot"
+    r"|singular|timestep too small|iteration limit",
+    re.IGNORECASE,
+)
+LISTED_MISSING = 10
 
 # The stack devices Mn4 and Mn6 run on a few UT by the nature of the Ueno stack, so the least
 # margin is also reported without them.
-STACK = ("sat_mn4", "sat_mn6")
+STACK = ("mn4", "mn6")
 
 
 class RegionError(ValueError):
@@ -49,6 +65,28 @@ class Condition:
 
 
 @dataclass(frozen=True)
+class Units:
+    """The MOS units of the region bench, by its four lists."""
+
+    pfet_saturated: tuple
+    pfet_other: tuple
+    nfet_saturated: tuple
+    nfet_other: tuple
+
+    @property
+    def saturated(self):
+        return self.pfet_saturated + self.nfet_saturated
+
+    @property
+    def every(self):
+        return self.pfet_saturated + self.pfet_other + self.nfet_saturated + self.nfet_other
+
+    def figures(self):
+        """Names the bench prints once each, besides im_ratio."""
+        return [f"ic_{unit}" for unit in self.every] + [f"sat_{unit}" for unit in self.saturated]
+
+
+@dataclass(frozen=True)
 class Run:
     """The least saturation margins of one run, and its core current."""
 
@@ -63,40 +101,109 @@ def conditions():
     return nominal + [Condition(corner, SAMPLE_TEMPERATURE, SAMPLES) for corner in SAMPLE_CORNERS]
 
 
-def read_log(path):
-    """The saturation margins and the core current that one run printed."""
+def bench_units(path=DECK):
+    """The units the bench lists, refusing a list that is missing, set twice, garbled or empty."""
+    path = Path(path)
+    if not path.is_file():
+        raise RegionError(f"{path}: no such bench")
+    lists = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        found = LIST_LINE.match(line.strip())
+        if not found or found.group(1) not in LISTS:
+            continue
+        kind, rest = found.groups()
+        if kind in lists:
+            raise RegionError(f"{path}:{number}: {kind} is set twice")
+        body = LIST_BODY.match(rest)
+        if body is None:
+            raise RegionError(f"{path}:{number}: garbled list {line.strip()[:80]!r}")
+        names = body.group(1).split()
+        if not names:
+            raise RegionError(f"{path}:{number}: {kind} is empty")
+        for name in names:
+            if not UNIT.match(name):
+                raise RegionError(f"{path}:{number}: {name!r} in {kind} is not a unit name")
+        lists[kind] = tuple(names)
+
+    missing = [kind for kind in LISTS if kind not in lists]
+    if missing:
+        raise RegionError(f"{path}: no list {', '.join(missing)}")
+    units = Units(**lists)
+    named = [unit for unit in units.every if units.every.count(unit) > 1]
+    if named:
+        raise RegionError(f"{path}: {', '.join(sorted(set(named)))} listed more than once")
+    for unit in STACK:
+        if unit not in units.saturated:
+            raise RegionError(f"{path}: the stack unit {unit} is not among the saturated units")
+    return units
+
+
+def read_log(path, units):
+    """The saturation margins and the core current that one run printed.
+
+    The log must hold every figure the bench lists, once and as a finite number, one
+    sat_margin_mv for each saturated unit, and no line that carries an error. Every problem
+    found is named in one RegionError.
+    """
     path = Path(path)
     if not path.is_file():
         raise RegionError(f"{path}: no run log")
-    margins = {}
-    im_ratio = None
-    for line in path.read_text().splitlines():
-        found = LINE.match(line.strip())
-        if not found:
+    expected = set(units.figures())
+    figures = {}
+    im_ratio = []
+    margin_lines = 0
+    problems = []
+
+    # Lines
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if ERROR.search(line):
+            problems.append(f"line {number} carries an error {line[:80]!r}")
+            continue
+        if not FIGURE.search(line):
+            continue
+        found = LINE.match(line)
+        if found is None:
+            problems.append(f"line {number} is a garbled figure line {line[:80]!r}")
             continue
         name, text = found.groups()
-        if name != "im_ratio" and not name.startswith("sat_"):
-            continue
         try:
             value = float(text)
         except ValueError:
-            raise RegionError(f"{path}: garbled figure line {line.strip()!r}") from None
+            problems.append(f"line {number} is a garbled figure line {line[:80]!r}")
+            continue
         if not math.isfinite(value):
-            raise RegionError(f"{path}: {name} is {text}, not a finite number")
+            problems.append(f"line {number}: {name} is {text}, not a finite number")
+            continue
         if name == "im_ratio":
-            im_ratio = value
-        elif name != "sat_margin_mv":
-            if name in margins:
-                raise RegionError(f"{path}: {name} is printed twice")
-            margins[name] = value
-    if im_ratio is None:
-        raise RegionError(f"{path}: no im_ratio")
-    if not margins:
-        raise RegionError(f"{path}: no saturation margin")
-    outside = {name: value for name, value in margins.items() if name not in STACK}
-    if not outside:
-        raise RegionError(f"{path}: no saturation margin outside the stack")
-    return Run(path.parent.name, im_ratio, least(margins), least(outside))
+            im_ratio.append(value)
+        elif name == "sat_margin_mv":
+            margin_lines += 1
+        elif name not in expected:
+            problems.append(f"line {number}: {name} is not a figure of the bench")
+        elif name in figures:
+            problems.append(f"line {number}: {name} is printed twice")
+        else:
+            figures[name] = value
+
+    # Counts
+    if not im_ratio:
+        problems.append("no im_ratio")
+    elif len(im_ratio) > 1:
+        problems.append(f"im_ratio is printed {len(im_ratio)} times")
+    missing = [name for name in units.figures() if name not in figures]
+    if missing:
+        more = len(missing) - LISTED_MISSING
+        listed = ", ".join(missing[:LISTED_MISSING]) + (f" and {more} more" if more > 0 else "")
+        problems.append(f"missing {listed}")
+    if margin_lines != len(units.saturated):
+        problems.append(f"{margin_lines} sat_margin_mv lines for {len(units.saturated)} saturated units")
+    if problems:
+        raise RegionError(f"{path}: " + "; ".join(problems))
+
+    margins = {f"sat_{unit}": figures[f"sat_{unit}"] for unit in units.saturated}
+    outside = {f"sat_{unit}": figures[f"sat_{unit}"] for unit in units.saturated if unit not in STACK}
+    return Run(path.parent.name, im_ratio[0], least(margins), least(outside))
 
 
 def least(margins):
@@ -104,12 +211,12 @@ def least(margins):
     return margins[name], name.removeprefix("sat_")
 
 
-def read_runs(folder, expected):
+def read_runs(folder, expected, units):
     """Every run of one condition; the count must be the one asked for."""
     logs = sorted(Path(folder).glob("*/run.log"))
     if len(logs) != expected:
         raise RegionError(f"{folder}: {len(logs)} run logs, expected {expected}")
-    return [read_log(log) for log in logs]
+    return [read_log(log, units) for log in logs]
 
 
 def judge(runs):
@@ -120,7 +227,7 @@ def judge(runs):
     return worst, worst.least[0] >= LEAST_MARGIN_MV
 
 
-def simulate(condition):
+def simulate(condition, units):
     if shutil.which("signoff") is None:
         raise RegionError("signoff is not on PATH")
     if RUNS.exists():
@@ -132,16 +239,21 @@ def simulate(condition):
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         raise RegionError(f"{condition.name}: signoff sim exited {done.returncode}: {' | '.join(tail)}")
-    return read_runs(RUNS, max(condition.samples, 1))
+    return read_runs(RUNS, max(condition.samples, 1), units)
 
 
 def main():
     rows = [("condition", "runs", "im_ratio", "least_mV", "device", "outside_stack_mV", "device", "run")]
+    try:
+        units = bench_units()
+    except RegionError as error:
+        print(f"region: {error}", file=sys.stderr)
+        return 1
     passed = True
     worst_all = None
     for condition in conditions():
         try:
-            runs = simulate(condition)
+            runs = simulate(condition, units)
         except RegionError as error:
             print(f"region: {error}", file=sys.stderr)
             return 1
