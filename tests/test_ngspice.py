@@ -5,8 +5,8 @@ import sys
 
 import pytest
 
-from lamps.spice import ngspice
-from lamps.spice.ngspice import Session, SessionError, parse
+from lamps.spice import deck, ngspice
+from lamps.spice.ngspice import Session, SessionError, TimeOut, parse
 
 MEASURE = "op\nlet out_v = v(out)\nprint out_v"
 
@@ -80,10 +80,47 @@ def test_killed_session_fails_its_candidate(session):
     assert not session.alive
 
 
-def test_stall_is_counted_in_polls(session):
-    with pytest.raises(SessionError, match="no answer after 6 polls"):
-        session.send("shell sleep 2", 6)
-    assert not session.alive
+@pytest.mark.parametrize("sleep, fires", [(0.9, True), (0.1, False)])
+def test_silence_past_the_time_out_ends_the_session(session, sleep, fires):
+    if fires:
+        with pytest.raises(TimeOut, match="time-out: no output for 0.5 s"):
+            session.send(f"shell sleep {sleep}", timeout=0.5)
+        assert not session.alive
+    else:
+        session.send(f"shell sleep {sleep}", timeout=0.5)
+        assert session.run(MEASURE) == {"out_v": [0.5]}
+
+
+def test_output_restarts_the_time_out(session):
+    # ngspice splits a command line at semicolons, so the loop lives in a script
+    (session.folder / "ticks.sh").write_text("for tick in 1 2 3 4 5 6; do echo tick; sleep 0.2; done\n")
+    lines = session.send("shell sh ticks.sh", timeout=0.5)
+    assert lines.count("tick") == 6
+    assert session.alive
+
+    # the longest silence is one sleep of the script, and the reply spans all six
+    assert 0.15 < session.silence_seconds < 0.5
+    assert 1.1 < session.reply_seconds
+
+
+def test_no_operating_point_fails_by_the_iteration_limits(cases, tmp_path):
+    # The deck's current source has no real solution, so Newton, gmin and source stepping all
+    # give up within their counts, and the transient operating point must not be tried.
+    (tmp_path / ".spiceinit").write_text(deck.SPICEINIT)
+    text = (cases / "no_operating_point.sp").read_text().replace("{{ limits }}", deck.LIMITS)
+    path = tmp_path / "no_operating_point.sp"
+    path.write_text(text)
+    session = Session(path)
+    session.start()
+    try:
+        lines = session.send("echo LAMPS STAGE op\nop")
+        with pytest.raises(SessionError, match="operating point could not be simulated") as caught:
+            parse(lines)
+        assert caught.value.stage == "op"
+        assert "Note: Starting source stepping" in lines
+        assert not any("Transient op" in line for line in lines)
+    finally:
+        session.close()
 
 
 def test_long_reply_is_cut_at_the_line_bound(session, monkeypatch):
@@ -138,7 +175,7 @@ def test_read_to_the_end_of_a_process():
     process = subprocess.Popen(
         [sys.executable, "-c", "print('a = 1'); print('tail', end='')"], stdout=subprocess.PIPE
     )
-    lines, rest = ngspice.read(process, b"", None, 200)
+    lines, rest, _ = ngspice.read(process, b"", None, ngspice.TIMEOUT)
     process.wait()
     assert lines == ["a = 1", "tail"] and rest == b""
 
@@ -146,6 +183,6 @@ def test_read_to_the_end_of_a_process():
 def test_read_refuses_an_early_end():
     process = subprocess.Popen([sys.executable, "-c", "print('LAMPS STAGE tc')"], stdout=subprocess.PIPE)
     with pytest.raises(SessionError, match="ngspice ended") as caught:
-        ngspice.read(process, b"", "LAMPS END 1", 200)
+        ngspice.read(process, b"", "LAMPS END 1", ngspice.TIMEOUT)
     process.wait()
     assert caught.value.stage == "tc"

@@ -289,7 +289,7 @@ def test_inversion_level_matches_a_finite_difference(root, cases):
     # the gate voltage 1 mV either side.
     bench = (root / BENCH).read_text()
     assert "abs(@m.xdut.x{$unit}.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.x{$unit}.msky130_fd_pr__pfet_01v8[id]) * ut" in bench
-    done = subprocess.run(["ngspice", "-b", "region_single_pfet.sp"], cwd=cases, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", "region_single_pfet.sp"], cwd=cases, capture_output=True, text=True)
     figures = dict(re.findall(r"^(ic_\w+) = (\S+)$", done.stdout, re.MULTILINE))
     assert set(figures) == {"ic_model", "ic_difference"}, done.stdout[-2000:]
     assert float(figures["ic_model"]) == pytest.approx(float(figures["ic_difference"]), rel=1e-3)

@@ -2,12 +2,12 @@ ueno_vref fitness deck, corner {{ corner }}
 .lib {{ models }} {{ corner }}
 .include {{ block }}
 
-* Solver tolerances
+* Solver tolerances and the iteration limits of the fitness
 * The session runs without ngbehavior=hsa, under which every point of a DC sweep starts a fresh
 * operating point. Sweeps then continue from the last point, so reltol and vntol are tightened
 * until the figures at tt agree with a run in hsa mode. At ss and ff the models give about 2 %
 * more core current without hsa.
-.options reltol=1e-6 vntol=1e-9
+.options reltol=1e-6 vntol=1e-9 {{ limits }}
 .temp {{ operating.temperature }}
 
 * Supply and loads, as in the benches

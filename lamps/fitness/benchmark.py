@@ -37,7 +37,9 @@ def kept(circuit, vectors, workers, folder):
     start = time.monotonic()
     with pool.Fitness(circuit, deck.CORNERS, workers, folder) as scorer:
         results = scorer.evaluate(vectors)
-    return results, children_cpu() - before, time.monotonic() - start
+        timeouts = scorer.timeouts
+        slowest, silence = scorer.slowest
+    return results, (timeouts, slowest, silence), children_cpu() - before, time.monotonic() - start
 
 
 def fresh(scorer_space, decks, config, block, vectors, workers, folder):
@@ -75,7 +77,7 @@ def run(circuit, candidates, seed, workers, folder):
     vectors = [list(generator.random(space.dimension)) for _ in range(candidates)]
     workers = workers or pool.cores()
 
-    kept_results, kept_cpu, kept_wall = kept(circuit, vectors, workers, folder / "kept")
+    kept_results, (timeouts, slowest, silence), kept_cpu, kept_wall = kept(circuit, vectors, workers, folder / "kept")
     fresh_answers, fresh_cpu, fresh_wall = fresh(space, decks, config, block, vectors, workers, folder / "fresh")
 
     # agreement of the two routes on each corner's figures
@@ -103,6 +105,8 @@ def run(circuit, candidates, seed, workers, folder):
     print(f"ratio = {kept_rate / fresh_rate:.2f}")
     print(f"candidates = {candidates}, seed = {seed}, corners = {','.join(deck.CORNERS)}, workers = {workers}")
     print(f"candidates failed = {failed}, corners judged differently = {disagreements}")
+    print(f"slowest reply = {slowest:.2f} s, longest silence = {silence:.2f} s, time-outs = {timeouts} "
+          f"of {ngspice.TIMEOUT:g} s")
     print(f"largest relative difference of vref, tc_ppm, rl_ppm, idd_ua = {largest:.2e}")
     print(f"commit = {commit()}")
     return 0 if math.isfinite(kept_rate / fresh_rate) else 1

@@ -63,6 +63,9 @@ class Worker(threading.Thread):
         self.initial = initial
         self.sessions = {}
         self.applied = {}
+        self.timeouts = 0
+        self.slowest = 0.0
+        self.silence = 0.0
 
     def session(self, corner):
         if corner not in self.sessions:
@@ -80,6 +83,20 @@ class Worker(threading.Thread):
         self.applied.pop(corner, None)
 
     def evaluate(self, corner, parameters):
+        """The figures of one corner; a time-out is tried once more in a fresh session."""
+        try:
+            return self.attempt(corner, parameters)
+        except ngspice.TimeOut as first:
+            self.timeouts += 1
+            log.info("time-out at %s, %s; the candidate runs once more in a fresh session", corner, first.reason)
+        try:
+            return self.attempt(corner, parameters)
+        except ngspice.TimeOut as second:
+            self.timeouts += 1
+            log.info("time-out at %s again, %s; the candidate fails", corner, second.reason)
+            raise ngspice.TimeOut(second.stage, f"{second.reason}, in two sessions") from None
+
+    def attempt(self, corner, parameters):
         try:
             session = self.session(corner)
             applied = self.applied[corner]
@@ -89,6 +106,8 @@ class Worker(threading.Thread):
             # restarts the session from the values of the rendered block.
             figures = session.run(self.decks.measure(changes))
             applied.update(parameters)
+            self.slowest = max(self.slowest, session.reply_seconds)
+            self.silence = max(self.silence, session.silence_seconds)
             return figures
         except ngspice.SessionError:
             self.drop(corner)
@@ -171,6 +190,16 @@ class Fitness:
             worker.join()
         log.removeHandler(self.handler)
         self.handler.close()
+
+    @property
+    def timeouts(self):
+        """Time-outs of every worker so far, each firing counted, retries included."""
+        return sum(worker.timeouts for worker in self.workers)
+
+    @property
+    def slowest(self):
+        """The longest reply of a candidate at one corner so far, and the longest silence in one, in seconds."""
+        return max(worker.slowest for worker in self.workers), max(worker.silence for worker in self.workers)
 
     def evaluate(self, vectors):
         """Results of a batch of vectors in [0, 1]^n, simulating each new design once."""

@@ -17,7 +17,7 @@ def corner_rows(result, columns):
     return rows
 
 
-def text(result, columns):
+def text(result, columns, timeouts=0):
     lines = []
     if result.corners:
         lines += [table(corner_rows(result, columns)), ""]
@@ -29,6 +29,7 @@ def text(result, columns):
         lines.append("worst: " + ", ".join(f"{name} = {worst[name].value:.4g} ({worst[name].corner})" for name in WORST))
         lines.append("terms: " + ", ".join(f"{name} = {value:.4g}" for name, value in result.terms.items()))
     lines.append(f"score = {result.score:.6g}")
+    lines.append(f"time-outs = {timeouts}")
     return "\n".join(lines)
 
 
@@ -40,5 +41,6 @@ def score(sized_path, circuit, corners, workers, folder):
     x = space.to_unit(space.values_of(sized.load(sized_path, list(space.devices))))
     with pool.Fitness(circuit, corners, workers, folder) as scorer:
         result = scorer.evaluate([x])[0]
-    print(text(result, scorer.block.columns))
+        timeouts = scorer.timeouts
+    print(text(result, scorer.block.columns, timeouts))
     return 1 if result.failed else 0

@@ -12,11 +12,18 @@ LIBRARY = "libs.tech/combined/sky130.lib.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPLATES = ("block.sp.j2", "fitness.sp.j2", "measure.j2")
 
-# Read by ngspice from its working folder in batch and pipe mode alike
+# ngspice's own counts decide whether a candidate converges: Newton at the operating point
+# (itl1) and at each point of a sweep (itl2), then gmin stepping and source stepping.
+LIMITS = "itl1=100 itl2=50 gminsteps=1 srcsteps=1"
+
+# Read by ngspice from its working folder in batch and pipe mode alike. optran keeps Newton, gmin
+# and source stepping on and turns the transient operating point off: no count bounds it, it took
+# up to 38 s a candidate, and it can settle on a point that is not the DC solution.
 SPICEINIT = """\
 set ng_nomodcheck
 set num_threads=1
 set numdgt=10
+optran 1 1 1 0 0 0
 """
 
 
@@ -89,9 +96,12 @@ class Decks:
 
     def corner(self, corner, block):
         check_corners([corner])
-        return self.templates.get_template("fitness.sp.j2").render(
-            self.context, corner=corner, models=models(), block=block
+        text = self.templates.get_template("fitness.sp.j2").render(
+            self.context, corner=corner, models=models(), block=block, limits=LIMITS
         )
+        if LIMITS not in text:
+            raise DeckError(f"{self.circuit / 'fitness.sp.j2'} does not set the iteration limits {{{{ limits }}}}")
+        return text
 
     def measure(self, changes=(), session=True):
         """Commands that apply a candidate in a session and print its raw figures."""

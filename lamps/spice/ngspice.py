@@ -15,21 +15,26 @@ STAGE = re.compile(r"^LAMPS STAGE (\w+)$")
 # ngspice drops a line it cannot read with no more than a warning that ends in "ignored"
 ERROR = re.compile(r"error|aborted|fatal|segmentation|not parsed|ignored", re.IGNORECASE)
 
-# Bounds counted in polls of POLL seconds without a new line, and in lines of one reply
-POLL = 0.05
-START_POLLS = 4000
-REPLY_POLLS = 2400
+# Whether a candidate fails is decided by ngspice's own iteration limits in the deck. The time-out
+# only catches a hung process: it counts seconds without a new line of output, and is set far
+# above the slowest reply and the longest silence that the fitness has shown.
+TIMEOUT = 300.0
 REPLY_LINES = 20000
-QUIT_POLLS = 40
+QUIT_WAIT = 2.0
+POLL = 0.05
 
 
 class SessionError(RuntimeError):
-    """A session that crashed, printed an error, stalled or answered in a form we cannot read."""
+    """A session that crashed, printed an error, hung or answered in a form we cannot read."""
 
     def __init__(self, stage, reason):
         super().__init__(f"{stage}: {reason}")
         self.stage = stage
         self.reason = reason
+
+
+class TimeOut(SessionError):
+    """A process that printed nothing for longer than its time-out."""
 
 
 def parse(lines, stage="session"):
@@ -69,6 +74,8 @@ class Session:
         self.process = None
         self.count = 0
         self.buffer = b""
+        self.reply_seconds = 0.0
+        self.silence_seconds = 0.0
 
     @property
     def alive(self):
@@ -88,7 +95,7 @@ class Session:
             start_new_session=True,
         )
         self.buffer = b""
-        lines = self.send(f"source {self.deck.name}", START_POLLS)
+        lines = self.send(f"source {self.deck.name}")
         try:
             parse(lines)
             if not any(line.startswith("Circuit: ") for line in lines):
@@ -102,7 +109,7 @@ class Session:
         """Send one candidate's commands and return its figures; a fault closes the session."""
         if not self.alive:
             raise SessionError("session", "the session is not running")
-        lines = self.send(commands, REPLY_POLLS)
+        lines = self.send(commands)
         try:
             figures, _ = parse(lines)
         except SessionError:
@@ -110,7 +117,7 @@ class Session:
             raise
         return figures
 
-    def send(self, commands, polls):
+    def send(self, commands, timeout=None):
         self.count += 1
         sentinel = f"LAMPS END {self.count}"
         try:
@@ -120,13 +127,15 @@ class Session:
             self.close()
             raise SessionError("session", "ngspice stopped before it took the commands") from None
         try:
-            return self.read_until(sentinel, polls)
+            return self.read_until(sentinel, TIMEOUT if timeout is None else timeout)
         except SessionError:
             self.close()
             raise
 
-    def read_until(self, sentinel, polls):
-        lines, self.buffer = read(self.process, self.buffer, sentinel, polls)
+    def read_until(self, sentinel, timeout):
+        start = time.monotonic()
+        lines, self.buffer, self.silence_seconds = read(self.process, self.buffer, sentinel, timeout)
+        self.reply_seconds = time.monotonic() - start
         return lines
 
     def close(self):
@@ -138,25 +147,27 @@ class Session:
                 self.process.stdin.flush()
             except (BrokenPipeError, OSError):
                 pass
-            for _ in range(QUIT_POLLS):
-                if self.process.poll() is not None:
-                    break
-                time.sleep(POLL)
+            try:
+                self.process.wait(QUIT_WAIT)
+            except subprocess.TimeoutExpired:
+                pass
         kill(self.process)
         for stream in (self.process.stdin, self.process.stdout):
             stream.close()
         self.process = None
 
 
-def read(process, buffer, sentinel, polls):
+def read(process, buffer, sentinel, timeout):
     """Lines of a process up to the sentinel, or up to its end where the sentinel is None.
 
-    Returns the lines and what was read past the sentinel. The stage of the last marker is
-    kept, so that a stall or a crash is charged to the stage that was running.
+    Returns the lines, what was read past the sentinel and the longest silence in seconds. The
+    stage of the last marker is kept, so that a time-out or a crash is charged to the stage that
+    was running.
     """
     lines = []
     stage = "session"
-    idle = 0
+    heard = time.monotonic()
+    longest = 0.0
     stream = process.stdout.fileno()
     poller = select.poll()
     poller.register(stream, select.POLLIN | select.POLLHUP)
@@ -165,7 +176,7 @@ def read(process, buffer, sentinel, polls):
             raw, buffer = buffer.split(b"\n", 1)
             line = raw.decode(errors="replace").rstrip("\r")
             if sentinel is not None and line == sentinel:
-                return lines, buffer
+                return lines, buffer, longest
             marker = STAGE.match(line)
             if marker:
                 stage = marker.group(1)
@@ -173,20 +184,21 @@ def read(process, buffer, sentinel, polls):
             if len(lines) > REPLY_LINES:
                 raise SessionError(stage, f"more than {REPLY_LINES} lines without an answer")
         if not poller.poll(POLL * 1000):
-            idle += 1
-            if idle > polls:
-                raise SessionError(stage, f"no answer after {polls} polls")
+            if time.monotonic() - heard > timeout:
+                raise TimeOut(stage, f"time-out: no output for {timeout:g} s")
             continue
         chunk = os.read(stream, 65536)
         if not chunk:
             if sentinel is None:
                 if buffer:
                     lines.append(buffer.decode(errors="replace"))
-                return lines, b""
+                return lines, b"", longest
             said = [line.strip() for line in lines if ERROR.search(line) and not line.startswith("ngspice ")]
             tail = said[0] if said else "last lines: " + " | ".join(lines[-3:])
             raise SessionError(stage, f"ngspice ended (exit {process.poll()}); {tail}")
-        idle = 0
+        now = time.monotonic()
+        longest = max(longest, now - heard)
+        heard = now
         buffer += chunk
 
 
@@ -196,7 +208,7 @@ def kill(process):
     process.wait()
 
 
-def batch(deck, executable="ngspice", polls=START_POLLS + REPLY_POLLS):
+def batch(deck, executable="ngspice", timeout=TIMEOUT):
     """One run of ngspice -b on a deck with its own control block; returns the figures."""
     deck = Path(deck)
     if shutil.which(executable) is None:
@@ -209,7 +221,7 @@ def batch(deck, executable="ngspice", polls=START_POLLS + REPLY_POLLS):
         start_new_session=True,
     )
     try:
-        lines, _ = read(process, b"", None, polls)
+        lines, _, _ = read(process, b"", None, timeout)
     except SessionError:
         kill(process)
         raise
