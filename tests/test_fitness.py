@@ -153,6 +153,50 @@ def test_figures_agree_with_the_signoff_benches(scorer, hand, root, tmp_path):
     assert figures["rl_temperature"] == temperature
 
 
+# The sessions solve the operating point at tt as the benches of signoff do, so the figures
+# are held to a few times the difference measured on the hand-sized design.
+TOLERANCES = {"idd_ua": 1e-9, "region": 1e-7}
+
+FAULTS = {
+    "doubled": lambda value: 2 * value,
+    "halved": lambda value: value / 2,
+    "reciprocal": lambda value: 1 / value,
+    "negated": lambda value: -value,
+}
+
+
+def agrees(figure, bench, tolerance):
+    """A figure of the fitness within a relative tolerance of the same figure from a bench."""
+    return math.isfinite(figure) and abs(figure - bench) <= tolerance * abs(bench)
+
+
+@pytest.fixture(scope="module")
+def operating_point(scorer, hand, root, tmp_path_factory):
+    """Supply current and the least gm/Id times UT of the region devices, from the fitness and from signoff."""
+    folder = tmp_path_factory.mktemp("benches")
+    figures = scorer.evaluate([hand[1]])[0].corners["tt"]
+    sweeps = scorer.config.sweeps
+    at = (f"vdd={sweeps.supply:g}", f"temp={sweeps.temperature:g}")
+    unit = figures["region_device"].lower()
+    return {
+        "idd_ua": (figures["idd_ua"], bench_figure(root, folder, "supply", "idd_ua", *at)),
+        "region": (figures["region"], bench_figure(root, folder, "region", f"ic_{unit}", *at)),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(TOLERANCES))
+def test_operating_point_agrees_with_the_signoff_benches(operating_point, name):
+    figure, bench = operating_point[name]
+    assert agrees(figure, bench, TOLERANCES[name]), f"{name} is {figure!r} in the session and {bench!r} in signoff"
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+@pytest.mark.parametrize("name", sorted(TOLERANCES))
+def test_comparison_catches_a_wrong_figure(operating_point, name, fault):
+    figure, bench = operating_point[name]
+    assert not agrees(FAULTS[fault](figure), bench, TOLERANCES[name])
+
+
 def test_current_outside_the_window_stops_at_its_stage(scorer, hand):
     values, _ = hand
     result = scorer.evaluate([vector(scorer, values, M46=values["M46"] + 2)])[0]
