@@ -45,7 +45,7 @@ score: venv
 bench-fitness: venv
 	$(RUN) -m lamps bench-fitness
 
-# Each optimiser's own CPU time per evaluation against one simulation, not a test
+# Each optimiser's own CPU time per evaluation against one simulation measured in the same run, not a test
 bench-optim: venv
 	$(RUN) -m lamps bench-optim
 

@@ -52,6 +52,9 @@ def main(argv=None):
     bench_optim.add_argument("--dimension", type=int, default=20)
     bench_optim.add_argument("--budget", type=int, default=1000)
     bench_optim.add_argument("--seed", type=int, default=1)
+    bench_optim.add_argument("--candidates", type=int, default=10, help="random vectors beside the hand-sized design")
+    bench_optim.add_argument("--circuit", default=CIRCUIT)
+    bench_optim.add_argument("--folder", default=str(search_benchmark.FOLDER))
 
     stability = commands.add_parser("stability", help="loop gain at pgate by Tian's method over corners, temperatures and supplies")
     stability.add_argument("--corners", default=",".join(deck.CORNERS), help="comma-separated process corners")
@@ -91,7 +94,7 @@ def main(argv=None):
         elif args.command == "bench-fitness":
             return benchmark.run(args.circuit, args.candidates, args.seed, args.workers, args.folder)
         elif args.command == "bench-optim":
-            return search_benchmark.run(args.dimension, args.budget, args.seed)
+            return search_benchmark.run(args.dimension, args.budget, args.seed, args.candidates, args.circuit, args.folder)
         elif args.command == "stability":
             if args.signoff:
                 return loop.signoff()

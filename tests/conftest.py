@@ -1,7 +1,12 @@
+import os
 import re
 from pathlib import Path
 
 import pytest
+
+# Keep OpenBLAS to one thread. Its threads spin for a while after numpy loads, and the
+# tests that time CPU read process time, which counts them.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -4,6 +4,7 @@ import types
 
 import pytest
 
+import lamps.blocks  # registers ueno_vref with the fitness
 from lamps.search import benchmark as optim_benchmark
 from lamps.search.run import Run
 
@@ -51,7 +52,7 @@ def test_objective_time_is_taken_off(idle, monkeypatch):
 
 def test_real_optimiser_costs_little(root):
     own, total, spent = optim_benchmark.measure("ga", 20, 200, 1)
-    assert 0 < own < 0.01 * optim_benchmark.SIMULATION_CPU
+    assert 0 < own < 1e-3
 
 
 def test_short_run_is_refused(monkeypatch, idle):
@@ -59,3 +60,70 @@ def test_short_run_is_refused(monkeypatch, idle):
     monkeypatch.setattr(module, "minimise", lambda objective, dimension, budget, seed: Run(objective, dimension, budget).history)
     with pytest.raises(ValueError, match="spent 0 of 20"):
         optim_benchmark.measure(idle, 5, 20, 1)
+
+
+class StandIn:
+    """A fitness whose sessions cost LOAD seconds of CPU each and SIMULATION a corner simulation.
+
+    As with RUSAGE_CHILDREN, the CPU of a session shows on the clock only once it has closed.
+    """
+
+    LOAD = 2.5
+    SIMULATION = 0.3
+    clock = 0.0
+    counts = True
+
+    def __init__(self, circuit, corners, workers, folder):
+        self.corners = list(corners)
+        self.simulations = 0
+        self.spent = self.LOAD * len(self.corners)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        StandIn.clock += self.spent
+
+    def evaluate(self, vectors):
+        self.spent += self.SIMULATION * len(vectors) * len(self.corners)
+        self.simulations += len(vectors) if self.counts else 0
+        return [optim_benchmark.pool.Result(key=(index,), score=1.0) for index, _ in enumerate(vectors)]
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    monkeypatch.setattr(StandIn, "clock", 0.0)
+    monkeypatch.setattr(optim_benchmark.pool, "Fitness", StandIn)
+    monkeypatch.setattr(optim_benchmark, "children_cpu", lambda: StandIn.clock)
+    return StandIn
+
+
+def test_simulation_cost_is_the_scored_cpu_over_the_corner_simulations(stand_in, root, tmp_path, capsys, monkeypatch):
+    circuit = root / "circuits" / "ueno_vref"
+    simulation = optim_benchmark.simulation_cpu(circuit, 4, 1, tmp_path / "bench")
+    assert simulation.simulations == 5 * 5
+    assert simulation.candidates == 5 and simulation.failed == 0
+    assert simulation.cpu == pytest.approx(0.3, rel=1e-9)
+    assert simulation.loads == pytest.approx(5 * 2.5 + 5 * 0.3, rel=1e-9)
+
+    monkeypatch.setattr(optim_benchmark, "measure", lambda name, dimension, budget, seed: (3e-5, 0.5, 0.2))
+    assert optim_benchmark.run(20, 1000, 1, 4, circuit, tmp_path / "bench", names=("ga",)) == 0
+    printed = capsys.readouterr().out.splitlines()
+    row = next(line.split() for line in printed if line.split()[:1] == ["ga"])
+    assert row[-2:] == ["30.0", "1.00e-04"]
+    assert "ratio = own CPU per evaluation / 0.300 s of CPU for one simulation at one corner" in printed
+    assert any(line.startswith("simulation = ngspice CPU over 25 corner simulations through kept sessions, 5 candidates at tt, ss, ff, sf, fs")
+               for line in printed)
+    assert any(line.startswith("commit = ") and line != "commit = " for line in printed)
+
+
+def test_no_simulation_fails_the_measurement(stand_in, root, tmp_path, monkeypatch):
+    monkeypatch.setattr(StandIn, "counts", False)
+    with pytest.raises(ValueError, match="0 corner simulations were scored"):
+        optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 4, 1, tmp_path / "bench")
+
+
+def test_missing_ngspice_fails_the_measurement(root, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ValueError, match="a session failed.*ngspice is not on PATH"):
+        optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 2, 1, tmp_path / "bench")

@@ -30,7 +30,7 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `make region` | the saturation margin of every device at 1.4 V at every corner and on mismatch samples, through `signoff sim`; fails where a device falls below vdsat |
 | `make score` | `lamps score` on the hand-sized design |
 | `make bench-fitness` | the benchmark of kept ngspice sessions against a fresh `ngspice -b` per candidate and corner, not a test |
-| `make bench-optim` | the optimisers' own CPU time per evaluation against one simulation, not a test |
+| `make bench-optim` | the optimisers' own CPU time per evaluation against one simulation measured in the same run, not a test |
 | `make test-figures` | the tests of the figures of `ueno_vref` alone, as the planted fault `tc_minmax_swapped` runs them |
 | `make test` | pytest, the builds, `signoff/pending` and both sign-off runs |
 
