@@ -163,6 +163,11 @@ and the worst RL at tt with the ``tc`` and ``line`` benches to 1 %. The benches 
 5 C rather than 15 C, and at commit 52ac0ed TC came out 0.65 % lower in the session (41.65 against
 41.92 ppm/C), while RL agreed to four digits. The same file scores a candidate in a session that
 was restarted after a kill and compares its figures with a batch run of the same deck to 1e-4.
+It also compares the supply current and the least gm/Id times UT of the region devices at tt,
+27 C and 1.8 V with the ``supply`` bench and the ``ic_`` figure of the same unit from the
+``region`` bench. At commit 4cb99b7 the supply current agreed to 2.2e-10 (0.76332436147 against
+0.76332436130 uA) and gm/Id times UT of Mn1 to 3.0e-8 (0.52688258732 against 0.52688257129). The
+test shows that its comparison fails on each figure doubled, halved, inverted and negated.
 
 Benchmark
 ---------
@@ -316,6 +321,12 @@ makes no improvements and never re-anneals, which keeps it near its start on Ras
 Ackley. PSO at 26 variables has 52 particles and so fewer than 80 iterations in 4000 simulations.
 
 ``make bench-optim`` times each optimiser's own work on a free objective at n = 20 over 1000
-evaluations, with the objective's time taken off. At commit e086b0e the GA took 32.8 us a
-evaluation, simulated annealing 34.6 us and PSO 38.6 us, 1.2e-4 to 1.4e-4 of the 0.28 s of CPU
-that one simulation at one corner costs.
+evaluations, with the objective's time taken off, and sets it against the CPU of one simulation
+at one corner measured in the same run. That cost is the ngspice CPU of scoring the hand-sized
+design and 10 uniform random vectors of seed 1 at the five corners through kept sessions, one
+session a corner, over the 55 corner simulations. The ngspice CPU is counted only once a session
+has quit, so a first fitness that scores a warm-up candidate alone gives the model loads, and
+they are taken off. At commit c1f54a9, on 8 cores shared with other runs, one simulation took
+0.886 s of CPU and the loads with the warm-up 30.0 s. The GA took 39.9 us an evaluation,
+simulated annealing 84.2 us and PSO 80.0 us, 4.5e-5 to 9.5e-5 of a simulation. Nine of the 11
+candidates failed, eight of them with the core current outside its window at the operating point.
