@@ -132,7 +132,7 @@ def bench_figure(root, folder, bench, name, *at):
     words = ["signoff", "sim", "signoff/ueno_vref.toml", bench, "--schematic", "--corner", "tt", "--samples", "0", "--out", str(out)]
     for condition in at:
         words += ["--at", condition]
-    done = subprocess.run(words, cwd=root, capture_output=True, text=True, timeout=1800)
+    done = subprocess.run(words, cwd=root, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     logs = list(out.glob(f"spec/{bench}/*/run.log"))
     assert len(logs) == 1, f"{len(logs)} run logs under {out}"

@@ -72,10 +72,12 @@ class StandIn:
     SIMULATION = 0.3
     clock = 0.0
     counts = True
+    restarts = 0
 
     def __init__(self, circuit, corners, workers, folder):
         self.corners = list(corners)
         self.simulations = 0
+        self.starts = len(self.corners) + self.restarts
         self.spent = self.LOAD * len(self.corners)
 
     def __enter__(self):
@@ -123,7 +125,13 @@ def test_no_simulation_fails_the_measurement(stand_in, root, tmp_path, monkeypat
         optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 4, 1, tmp_path / "bench")
 
 
+def test_restarted_session_fails_the_measurement(stand_in, root, tmp_path, monkeypatch):
+    monkeypatch.setattr(StandIn, "restarts", 1)
+    with pytest.raises(ValueError, match="1 sessions were restarted"):
+        optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 4, 1, tmp_path / "bench")
+
+
 def test_missing_ngspice_fails_the_measurement(root, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ValueError, match="a session failed.*ngspice is not on PATH"):
+    with pytest.raises(ValueError, match="sessions were restarted after a fault .*ngspice is not on PATH"):
         optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 2, 1, tmp_path / "bench")

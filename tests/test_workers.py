@@ -44,7 +44,7 @@ def test_hung_candidate_runs_again_and_then_fails(cases, tmp_path, short_time_ou
     with caplog.at_level(logging.INFO, logger="lamps.fitness"):
         with pytest.raises(ngspice.TimeOut, match="in two sessions"):
             hung.evaluate("tt", {})
-    assert hung.timeouts == 2
+    assert hung.timeouts == 2 and hung.starts == 2
     assert "once more in a fresh session" in caplog.text and "again" in caplog.text
     assert "tt" not in hung.sessions
 
@@ -62,7 +62,7 @@ def test_candidate_that_hangs_once_scores_in_the_fresh_session(cases, tmp_path, 
 def test_prompt_candidate_fires_nothing(cases, tmp_path, short_time_out):
     prompt = worker(cases, tmp_path, MEASURE)
     assert prompt.evaluate("tt", {}) == {"out_v": [0.5]}
-    assert prompt.timeouts == 0
+    assert prompt.timeouts == 0 and prompt.starts == 1
     assert 0 < prompt.slowest < ngspice.TIMEOUT
     prompt.drop("tt")
 

@@ -64,6 +64,7 @@ class Worker(threading.Thread):
         self.sessions = {}
         self.applied = {}
         self.timeouts = 0
+        self.starts = 0
         self.slowest = 0.0
         self.silence = 0.0
 
@@ -71,6 +72,7 @@ class Worker(threading.Thread):
         if corner not in self.sessions:
             path = self.decks.write_session(self.folder, corner)
             session = ngspice.Session(path)
+            self.starts += 1
             session.start()
             self.sessions[corner] = session
             self.applied[corner] = dict(self.initial)
@@ -195,6 +197,11 @@ class Fitness:
     def timeouts(self):
         """Time-outs of every worker so far, each firing counted, retries included."""
         return sum(worker.timeouts for worker in self.workers)
+
+    @property
+    def starts(self):
+        """Sessions started so far, each with a model load; more than the corners means restarts."""
+        return sum(worker.starts for worker in self.workers)
 
     @property
     def slowest(self):

@@ -58,7 +58,8 @@ def scored_cpu(circuit, warmup, vectors, folder):
         if vectors:
             results += scorer.evaluate(vectors)
         simulations = (scorer.simulations - warm) * len(scorer.corners)
-    return children_cpu() - before, simulations, results
+        restarts = scorer.starts - len(scorer.corners)
+    return children_cpu() - before, simulations, results, restarts
 
 
 @dataclass
@@ -93,13 +94,14 @@ def simulation_cpu(circuit, candidates, seed, folder):
     # RUSAGE_CHILDREN counts a session only once it has quit and been waited for, so each
     # reading is taken after the fitness has closed and holds the model loads. A first fitness
     # scores the warm-up candidate alone, and its CPU is taken off that of the second.
-    loads, _, warmed = scored_cpu(circuit, warmup, [], folder / "loads")
-    total, simulations, results = scored_cpu(circuit, warmup, vectors, folder / "scored")
+    loads, _, _, _ = scored_cpu(circuit, warmup, [], folder / "loads")
+    total, simulations, results, restarts = scored_cpu(circuit, warmup, vectors, folder / "scored")
 
     # A session restarted after a fault loads its models again inside the measurement
-    broken = [result.reason for result in warmed + results if result.stage == "session"]
-    if broken:
-        raise ValueError(f"a session failed, and the simulation cost was not measured: {broken[0]}")
+    if restarts:
+        reasons = [result.reason for result in results if result.failed]
+        raise ValueError(f"{restarts} sessions were restarted after a fault ({reasons[0] if reasons else 'no reason kept'}), "
+                         "and the simulation cost was not measured")
     if simulations < 1:
         raise ValueError(f"{simulations} corner simulations were scored, and the simulation cost was not measured")
     cpu = (total - loads) / simulations
