@@ -36,7 +36,7 @@ covers the finding, or says that the part is not built yet.
        model load for each candidate.
      - high
      - Series counts are constants of the topology. Only lengths, widths and parallel counts vary.
-     - ``tests/test_space.py`` shows that ``lamps.space`` refuses a series count as a variable, in
+     - ``tests/test_space.py`` shows that ``lamps.design.space`` refuses a series count as a variable, in
        both forms, and that every variable of ``circuits/ueno_vref/space.toml`` sizes only widths,
        lengths and parallel counts. ``tests/test_fitness.py`` scores two vectors that differ only in
        KN, and two that differ only in M35, through ``alterparam`` in a kept session, and finds the
@@ -179,8 +179,9 @@ Review after the schematic
 
 The findings R15 to R27 come from simulations of the landed schematic at the crossings of the
 specification's ranges and on fresh mismatch draws, and from a reading of the plan's changes. The
-start-up findings are answered here. R17 to R22 and R25, R26 concern the sizing tool and are not
-answered yet.
+start-up findings are answered here, and the findings R17 to R21 on the checks and figures of the
+sizing tool in the next section. R22, R25 and R26 concern the optimisers, the surrogate and the
+budgets of CI and are not answered yet.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +231,66 @@ answered yet.
      - ``tests/test_faults.py`` applies every patch to a copy with ``patch --dry-run`` and no
        fuzz, and checks that the patched template has no start-up device left and every other
        device in place. ``make adopt``, which regenerates ``mn4_w_halved``, is not built yet.
+
+Checks and figures of the sizing tool
+-------------------------------------
+
+The findings R17 to R21 are ways in which a check of the tool passed, or a figure was reported,
+without the work behind it. Each is mended with a test that fails on the code before the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17
+     - A listed miss whose body raises TypeError reads as the miss, and a row of
+       ``lamps:misses:`` that matches no case is never flagged.
+     - The strict xfail marker of a listed miss names ``AssertionError`` alone. Each row ends with
+       the test file of its case, and collection fails on a row that names a missing file, a case
+       in another file, or no case of a file that was collected.
+     - ``tests/test_misses.py`` runs our ``tests/conftest.py`` on a small project of its own: a
+       listed case that raises TypeError fails, one that passes fails as XPASS(strict), and each
+       kind of bad row fails collection.
+   * - R18
+     - T = 10 / (s - 1) passes with 84.3 degrees and no encirclement, since the count took half the
+       Nyquist contour and rounded half a turn to 0.
+     - ``lamps.blocks.ueno_vref.loop`` counts the turns of 1 + T over the whole contour, leaves a
+       total off a whole turn undecided, and refuses a loop that encircles, is negative at the
+       lowest frequency, leads at crossover or is undecided. The stability bench sweeps from
+       1 mHz, below the dominant pole, so that T is real at its lowest frequency.
+     - ``tests/test_loop.py`` refuses 10 / (s - 1), a loop with two right-half-plane poles,
+       -10 / (s + 1) and a loop cut at half a turn, and passes a stable two-pole loop at its hand
+       margin of 51.9 degrees. ``make stability`` judges every point with no encirclement.
+   * - R19
+     - A log with an ``Error:`` line and two garbled lines among three good ones is held.
+     - ``lamps.blocks.ueno_vref.region`` takes the units from the four lists of
+       ``benches/region.sp`` and fails a log with a missing, repeated, garbled or unlisted figure,
+       a wrong count of ``sat_margin_mv`` or an error line.
+     - ``tests/test_region.py``, with the review's log as ``tests/cases/region_review.txt``, a case
+       for each way to fail and a complete log built from the bench's lists that passes.
+   * - R20
+     - The session's bound counted 50 ms polls of silence, so a loaded machine could fail a slow
+       candidate.
+     - ngspice's own counts decide convergence (itl1, itl2, gmin and source stepping), with the
+       transient operating point, which no count bounds, turned off. The silence bound is a time-out
+       of 300 s, and a candidate that hits it runs once more in a fresh session before it fails.
+       Each firing is logged in ``fitness.log`` and counted by ``lamps score`` and ``make
+       bench-fitness``. No test bounds a run in seconds.
+     - ``tests/test_ngspice.py`` fails a deck with no operating point within its counts and without
+       the transient operating point, and times out a session silent for longer than its time-out
+       and not one silent for less. ``tests/test_workers.py`` runs a hung candidate twice and fails it, and
+       scores one that hangs only once in the fresh session.
+   * - R21
+     - ``idd_ua`` and gm/Id of the region devices feed the score with no second simulation, and the
+       optimiser benchmark divides by 0.28 s of CPU that no run made.
+     - The fitness at tt, 27 C and 1.8 V is compared with signoff's ``supply`` and ``region``
+       benches, and ``make bench-optim`` measures the CPU of a corner simulation in its own run.
+     - ``tests/test_fitness.py`` holds ``idd_ua`` to the ``supply`` bench and gm/Id times UT of the
+       least region device to the ``ic_`` figure of the ``region`` bench, and shows that the
+       comparison fails on each figure doubled, halved, inverted and negated.
+       ``tests/test_optim_benchmark.py`` checks the division against a stand-in of known cost and
+       fails a measurement with no simulation, a restarted session or no ngspice.

@@ -9,14 +9,42 @@ the search draws is scored by one fitness function. This note describes that fun
 built for ``ueno_vref``, and the three optimisers of our own. The peers from pymoo and optuna, the
 surrogate and the study are not written yet.
 
+The package has one part for each step of that flow, and a part for each block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Package
+     - Holds
+   * - ``lamps.design``
+     - the design space (``space``), the sized design (``sized``), the netlist renderer
+       (``netlist``) and the area model (``area``)
+   * - ``lamps.spice``
+     - the decks of the fitness (``deck``) and the kept ngspice sessions (``ngspice``)
+   * - ``lamps.fitness``
+     - the workers (``pool``), the fitness configuration (``config``), the score (``score``), the
+       block registry (``block``), the report of ``lamps score`` and the session benchmark
+   * - ``lamps.search``
+     - the run interface (``run``), the GA, SA and PSO, and the optimiser benchmark
+   * - ``lamps.blocks.ueno_vref``
+     - the figures of the reference from the session's prints, and its loop-gain and region checks
+   * - ``lamps.layout``
+     - the klayout.db generators
+
+No generic package imports a block. A block registers itself with ``lamps.fitness.block`` when
+``lamps.blocks`` is imported, giving its figure reader, the variables of its fitness templates and
+the columns of its corner table, and the fitness finds it by the name of its folder under
+``circuits/``. ``tests/test_packages.py`` reads the imports of every generic module and fails on
+one that reaches ``lamps.blocks``.
+
 A candidate is a vector x in [0, 1]^n, one entry for each variable of
-``circuits/ueno_vref/space.toml``. ``lamps.space`` maps it to sizes: lengths and widths go to the
+``circuits/ueno_vref/space.toml``. ``lamps.design.space`` maps it to sizes: lengths and widths go to the
 nearest point of the 5 nm grid, counts share [0, 1] equally, and counts of a matched group take even
 values only. The ties are then expanded into one entry per device, the form of ``sized.toml``. Two
 vectors that map to the same sizes have the same key, and a result is cached under that key, so a
 circuit is simulated once however often the search returns to it.
 
-The sizes reach the simulator as subcircuit parameters. ``lamps.deck`` renders, with Jinja2, a
+The sizes reach the simulator as subcircuit parameters. ``lamps.spice.deck`` renders, with Jinja2, a
 parametric netlist of the block from ``block.sp.j2``, a corner deck from ``fitness.sp.j2`` and the
 commands of one candidate from ``measure.j2``. The corner deck loads the models of one corner from
 ``libs.tech/combined/sky130.lib.spice`` of the sky130A kit and holds the same supply and loads as
@@ -25,7 +53,7 @@ the benches of signoff.
 Corner sessions
 ---------------
 
-A session (``lamps.ngspice``) is one ngspice 45 process in pipe mode, ``ngspice -p``, with one
+A session (``lamps.spice.ngspice``) is one ngspice 45 process in pipe mode, ``ngspice -p``, with one
 thread. It sources its corner deck once, which loads the models, and then takes candidates. For each
 candidate it receives the changed parameters by ``alterparam``, a ``reset``, and the measurement.
 
@@ -61,39 +89,58 @@ from sign-off by about 2 % in IM. At commit 52ac0ed the TC and the worst RL of t
 design at each corner were within 0.9 % of the ``tc`` and ``line`` benches, part of it from the
 15 C step of the session's sweep against 5 C in the bench.
 
-A session that prints an error, ends, or stops answering is closed, and the candidate it was
-running scores as failed with the reason in ``fitness.log``. The next candidate of that worker
-starts a new session. The bounds are counted, not timed.
+Whether a candidate converges is decided by the counts that ngspice keeps itself, so that the same
+seed scores the same on a loaded machine. The corner deck sets ``itl1=100`` (Newton iterations at
+the operating point), ``itl2=50`` (at each point of a DC sweep), ``gminsteps=1`` (dynamic, then true
+gmin stepping) and ``srcsteps=1`` (adaptive source stepping), from ``lamps.spice.deck``. The
+``.spiceinit`` of every session holds ``optran 1 1 1 0 0 0``, which keeps those three methods and
+turns off the transient operating point that ngspice 45 tries after them. No count bounds that
+last method, and it can settle on a point that is not the DC solution. In a run of 201 candidates
+at commit 7ceb13b, through a timing script that is not kept, 22 candidates went through it and one
+reply took 39.9 s, and with the iteration limits cut to one the hand-sized design settled there at
+9.8 nA, where its DC solution is 92.3 nA. A candidate that fails all three methods prints an
+ngspice error, and it scores as failed at the stage where the error was printed.
+
+A session that prints an error, ends, or hangs is closed, and the candidate it was running scores
+as failed with the reason in ``fitness.log``. The next candidate of that worker starts a new
+session. A hung process is caught by a time-out on silence alone, with no part in deciding a
+candidate.
 
 .. list-table::
    :header-rows: 1
 
    * - Bound
      - Value
-   * - Poll
-     - 50 ms of waiting for output
-   * - Model load
-     - 4000 polls without a new line
-   * - Candidate
-     - 2400 polls without a new line, or 20000 lines
+   * - Time-out
+     - 300 s without a new line of output, at the model load and at each candidate
+   * - Reply
+     - 20000 lines
    * - Quit
-     - 40 polls, after which the process group is killed
+     - 2 s after ``quit``, after which the process group is killed
+
+A candidate that hits the time-out runs once more in a fresh session, and fails only if it hits it
+again. Each firing is written to ``fitness.log`` and counted, and ``lamps score`` and ``make
+bench-fitness`` print the count. ``make bench-fitness`` also prints the longest reply of a candidate
+at one corner and the longest silence within a reply, which set the time-out. In its run of 200
+candidates below the longest reply took 1.66 s and the longest silence 0.56 s, so the time-out lies
+about 180 times above the slowest candidate seen, and it fired 0 times.
 
 Workers
 -------
 
-``lamps.fitness`` scores a batch of vectors over a corner set, by default the five process corners.
-Each worker is a thread with its own run folder, ``worker0`` and upwards, and runs one session at a
-time, and there are no more workers than cores. With at least as many workers as corners, each
-worker keeps the session of one corner and the workers of a corner take its candidates in turn.
-With fewer, the corners are dealt out among the workers. A model load is therefore paid once per
-session rather than once per candidate.
+``lamps.fitness.pool`` scores a batch of vectors over a corner set, by default the five process
+corners. Each worker is a thread with its own run folder, ``worker0`` and upwards, and runs one
+session at a time, and there are no more workers than cores. With at least as many workers as
+corners, each worker keeps the session of one corner and the workers of a corner take its candidates
+in turn. With fewer, the corners are dealt out among the workers. A model load is therefore paid
+once per session rather than once per candidate.
 
 Figures and score
 -----------------
 
-``lamps.metrics`` turns the prints of one corner into figures. The temperature coefficient and the
-line regulation follow the box method, with Vref the mean of VREF over the sweep.
+``lamps.blocks.ueno_vref.figures`` turns the prints of one corner into figures, and
+``lamps.fitness.score`` picks the worst corners and forms the score. The temperature coefficient and
+the line regulation follow the box method, with Vref the mean of VREF over the sweep.
 
 .. math::
 
@@ -139,7 +186,7 @@ multiple of the ceiling that is higher the earlier it failed, so that every scor
 
    * - Stage reached
      - Failure score
-   * - session (crash, error, stall or garbled reply)
+   * - session (crash, error, time-out or garbled reply)
      - 6 x ceiling
    * - op (missing or non-positive operating point)
      - 5 x ceiling
@@ -172,58 +219,69 @@ test shows that its comparison fails on each figure doubled, halved, inverted an
 Benchmark
 ---------
 
-``make bench-fitness`` scores the same 50 candidates, drawn with seed 1, at the five corners,
-once through kept sessions and once through a fresh ``ngspice -b`` for each candidate and corner.
-CPU time is that of the ngspice processes, model loads included. It is a benchmark, not a test.
+``make bench-fitness`` scores the same candidates at the five corners, once through kept sessions
+and once through a fresh ``ngspice -b`` for each candidate and corner. CPU time is that of the
+ngspice processes, model loads included. It is a benchmark, not a test.
 
-At commit 52ac0ed, on a machine with 8 cores and 8 workers, the two routes gave the following.
+On a machine with 8 cores and 8 workers the two routes gave the following, at commit 52ac0ed with
+its default of 50 candidates of seed 1, and at commit 2552571 with 200 candidates of seed 11
+(``lamps bench-fitness --candidates 200 --seed 11``, on a tree that differed from the commit in
+``doc/`` alone).
 
 .. list-table::
    :header-rows: 1
 
-   * - Route
+   * - Run
+     - Route
      - Simulations
      - CPU (s)
      - Wall (s)
      - Simulations per CPU second
-   * - kept sessions
+   * - 52ac0ed
+     - kept sessions
      - 250
      - 160.0
      - 29.5
      - 1.562
-   * - fresh ``ngspice -b``
+   * - 52ac0ed
+     - fresh ``ngspice -b``
      - 250
      - 820.0
      - 105.1
      - 0.305
+   * - 2552571
+     - kept sessions
+     - 1000
+     - 959.0
+     - 201.7
+     - 1.043
+   * - 2552571
+     - fresh ``ngspice -b``
+     - 1000
+     - 4908.2
+     - 620.6
+     - 0.204
 
-The ratio is 5.12. Both routes judged every corner alike and gave the same figures to the printed
+The ratio is 5.12 in both runs. At 52ac0ed both routes gave the same figures to the printed
 digits, and 46 of the 50 random candidates failed, most of them with the core current outside its
-window at the operating point.
+window at the operating point. At 2552571 both routes judged every corner alike, 181 of the 200
+candidates failed, and the largest relative difference of VREF, TC, RL and supply current between
+the routes was 3.5e-3.
 
 The plan expects kept sessions to give at least 10 times the simulations per CPU second of fresh
-runs, and this is not met. At tt the 50 candidates take 0.24 s of CPU for each ``reset`` and
-0.21 s for the analyses, against 2.2 to 2.8 s for a model load. ``reset`` expands the 78 kit
-instances of the block again, and each carries the binned model cards of its subcircuit, about
-5300 lines. Even with analyses of no cost the ratio would stay near 10, so the row
-``lamps:fitness:score`` stays open in ``signoff/pending`` with its best figure.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Ratio
-   * - one shared task queue, every stage run for every candidate
-     - 2.54, 4 workers, uncommitted tree on 853f36c
-   * - stages skipped after the core current leaves its window, and the corners kept by workers
-     - 4.88, 8 workers, uncommitted tree on 853f36c, and 5.12 at commit 52ac0ed
-   * - the KLU solver in place of Sparse 1.3
-     - not adopted: the analyses of the 50 candidates at tt rose from 0.21 to 0.32 s each
+runs, and this is not met. ``reset`` expands the 78 kit instances of the block again, and each
+carries the binned model cards of its subcircuit, about 5300 lines, so a candidate pays much of a
+model load again. The row ``lamps:fitness:score`` stays open in ``signoff/pending`` with its best
+figure. Two earlier forms of the workers, one shared task queue that ran every stage for every
+candidate, and stages skipped after the core current left its window, were measured on trees that
+were never committed, and so were the KLU solver in place of Sparse 1.3, which was not adopted
+because the analyses ran slower with it. No committed run reproduces those figures, so they are
+not given here.
 
 Optimisers
 ----------
 
-Every optimiser minimises a score over x in [0, 1]^n through ``lamps.optim``. A ``Run`` holds the
+Every optimiser minimises a score over x in [0, 1]^n through ``lamps.search.run``. A ``Run`` holds the
 objective under a budget counted in simulations. It takes candidates in batches, a generation, a
 swarm or one annealing step, so that the fitness can spread a batch over its workers, cuts the
 last batch to the budget, and refuses a candidate outside [0, 1]^n and a score that is missing,
