@@ -1,4 +1,5 @@
 import os
+import resource
 import signal
 import subprocess
 import sys
@@ -186,3 +187,25 @@ def test_read_refuses_an_early_end():
         ngspice.read(process, b"", "LAMPS END 1", ngspice.TIMEOUT)
     process.wait()
     assert caught.value.stage == "tc"
+
+
+def test_reply_cpu_adds_up_to_the_cpu_of_the_process(divider):
+    # The CPU of the load and of each reply, read from /proc, against what the kernel gives the
+    # parent for the process once it has ended.
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    before = children()
+    session = Session(divider)
+    session.start()
+    replies = []
+    for _ in range(3):
+        session.run("dc v1 0 1 5e-6\nlet out_v = v(out)[0]\nprint out_v")
+        replies.append(session.reply_cpu)
+    load = session.load_cpu
+    session.close()
+    total = children() - before
+
+    assert min(replies) > 0.05
+    assert load + sum(replies) == pytest.approx(total, abs=0.05)

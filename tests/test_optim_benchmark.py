@@ -63,50 +63,42 @@ def test_short_run_is_refused(monkeypatch, idle):
 
 
 class StandIn:
-    """A fitness whose sessions cost LOAD seconds of CPU each and SIMULATION a corner simulation.
+    """A fitness whose replies cost SIMULATION seconds of CPU at each corner."""
 
-    As with RUSAGE_CHILDREN, the CPU of a session shows on the clock only once it has closed.
-    """
-
-    LOAD = 2.5
     SIMULATION = 0.3
-    clock = 0.0
     counts = True
-    restarts = 0
 
     def __init__(self, circuit, corners, workers, folder):
         self.corners = list(corners)
-        self.simulations = 0
-        self.starts = len(self.corners) + self.restarts
-        self.spent = self.LOAD * len(self.corners)
+        self.replies = 0
 
     def __enter__(self):
         return self
 
     def __exit__(self, *exception):
-        StandIn.clock += self.spent
+        pass
 
     def evaluate(self, vectors):
-        self.spent += self.SIMULATION * len(vectors) * len(self.corners)
-        self.simulations += len(vectors) if self.counts else 0
+        self.replies += len(vectors) * len(self.corners) if self.counts else 0
         return [optim_benchmark.pool.Result(key=(index,), score=1.0) for index, _ in enumerate(vectors)]
+
+    @property
+    def simulation_cpu(self):
+        return self.SIMULATION * self.replies, self.replies
 
 
 @pytest.fixture
 def stand_in(monkeypatch):
-    monkeypatch.setattr(StandIn, "clock", 0.0)
     monkeypatch.setattr(optim_benchmark.pool, "Fitness", StandIn)
-    monkeypatch.setattr(optim_benchmark, "children_cpu", lambda: StandIn.clock)
     return StandIn
 
 
-def test_simulation_cost_is_the_scored_cpu_over_the_corner_simulations(stand_in, root, tmp_path, capsys, monkeypatch):
+def test_simulation_cost_is_the_reply_cpu_over_the_corner_simulations(stand_in, root, tmp_path, capsys, monkeypatch):
     circuit = root / "circuits" / "ueno_vref"
     simulation = optim_benchmark.simulation_cpu(circuit, 4, 1, tmp_path / "bench")
     assert simulation.simulations == 5 * 5
     assert simulation.candidates == 5 and simulation.failed == 0
     assert simulation.cpu == pytest.approx(0.3, rel=1e-9)
-    assert simulation.loads == pytest.approx(5 * 2.5 + 5 * 0.3, rel=1e-9)
 
     monkeypatch.setattr(optim_benchmark, "measure", lambda name, dimension, budget, seed: (3e-5, 0.5, 0.2))
     assert optim_benchmark.run(20, 1000, 1, 4, circuit, tmp_path / "bench", names=("ga",)) == 0
@@ -114,8 +106,8 @@ def test_simulation_cost_is_the_scored_cpu_over_the_corner_simulations(stand_in,
     row = next(line.split() for line in printed if line.split()[:1] == ["ga"])
     assert row[-2:] == ["30.0", "1.00e-04"]
     assert "ratio = own CPU per evaluation / 0.300 s of CPU for one simulation at one corner" in printed
-    assert any(line.startswith("simulation = ngspice CPU over 25 corner simulations through kept sessions, 5 candidates at tt, ss, ff, sf, fs")
-               for line in printed)
+    assert any(line.startswith("simulation = ngspice CPU of the replies to 25 corner simulations through kept sessions, "
+                               "5 candidates at tt, ss, ff, sf, fs") for line in printed)
     assert any(line.startswith("commit = ") and line != "commit = " for line in printed)
 
 
@@ -125,13 +117,7 @@ def test_no_simulation_fails_the_measurement(stand_in, root, tmp_path, monkeypat
         optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 4, 1, tmp_path / "bench")
 
 
-def test_restarted_session_fails_the_measurement(stand_in, root, tmp_path, monkeypatch):
-    monkeypatch.setattr(StandIn, "restarts", 1)
-    with pytest.raises(ValueError, match="1 sessions were restarted"):
-        optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 4, 1, tmp_path / "bench")
-
-
 def test_missing_ngspice_fails_the_measurement(root, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ValueError, match="sessions were restarted after a fault .*ngspice is not on PATH"):
+    with pytest.raises(ValueError, match="0 corner simulations were scored"):
         optim_benchmark.simulation_cpu(root / "circuits" / "ueno_vref", 2, 1, tmp_path / "bench")

@@ -45,6 +45,7 @@ def test_hung_candidate_runs_again_and_then_fails(cases, tmp_path, short_time_ou
         with pytest.raises(ngspice.TimeOut, match="in two sessions"):
             hung.evaluate("tt", {})
     assert hung.timeouts == 2 and hung.starts == 2
+    assert hung.replies == 0 and hung.reply_cpu == 0
     assert "once more in a fresh session" in caplog.text and "again" in caplog.text
     assert "tt" not in hung.sessions
 
@@ -64,6 +65,7 @@ def test_prompt_candidate_fires_nothing(cases, tmp_path, short_time_out):
     assert prompt.evaluate("tt", {}) == {"out_v": [0.5]}
     assert prompt.timeouts == 0 and prompt.starts == 1
     assert 0 < prompt.slowest < ngspice.TIMEOUT
+    assert prompt.replies == 1 and prompt.reply_cpu >= 0
     prompt.drop("tt")
 
 
@@ -73,6 +75,7 @@ def test_other_faults_are_not_retried(cases, tmp_path):
         broken.evaluate("tt", {})
     assert not isinstance(caught.value, ngspice.TimeOut)
     assert broken.timeouts == 0
+    assert broken.replies == 1
 
 
 @pytest.mark.parametrize("count", [0, 3])

@@ -67,6 +67,8 @@ class Worker(threading.Thread):
         self.starts = 0
         self.slowest = 0.0
         self.silence = 0.0
+        self.replies = 0
+        self.reply_cpu = 0.0
 
     def session(self, corner):
         if corner not in self.sessions:
@@ -99,6 +101,7 @@ class Worker(threading.Thread):
             raise ngspice.TimeOut(second.stage, f"{second.reason}, in two sessions") from None
 
     def attempt(self, corner, parameters):
+        session = None
         try:
             session = self.session(corner)
             applied = self.applied[corner]
@@ -108,12 +111,16 @@ class Worker(threading.Thread):
             # restarts the session from the values of the rendered block.
             figures = session.run(self.decks.measure(changes))
             applied.update(parameters)
-            self.slowest = max(self.slowest, session.reply_seconds)
-            self.silence = max(self.silence, session.silence_seconds)
             return figures
         except ngspice.SessionError:
             self.drop(corner)
             raise
+        finally:
+            if session is not None and session.reply_cpu is not None:
+                self.replies += 1
+                self.reply_cpu += session.reply_cpu
+                self.slowest = max(self.slowest, session.reply_seconds)
+                self.silence = max(self.silence, session.silence_seconds)
 
     def run(self):
         while True:
@@ -202,6 +209,14 @@ class Fitness:
     def starts(self):
         """Sessions started so far, each with a model load; more than the corners means restarts."""
         return sum(worker.starts for worker in self.workers)
+
+    @property
+    def simulation_cpu(self):
+        """ngspice CPU seconds of the candidates' replies at one corner so far, and their count.
+
+        Model loads are not in it, and a reply that printed an error counts once it was read.
+        """
+        return sum(worker.reply_cpu for worker in self.workers), sum(worker.replies for worker in self.workers)
 
     @property
     def slowest(self):

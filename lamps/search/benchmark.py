@@ -12,7 +12,7 @@ import numpy
 from ..checks import is_count
 from ..design import sized
 from ..fitness import pool
-from ..fitness.benchmark import children_cpu, commit
+from ..fitness.benchmark import commit
 from ..spice import deck
 from ..tables import table
 
@@ -46,38 +46,22 @@ def measure(name, dimension, budget, seed):
     return (total - objective.cpu) / history.count, total, objective.cpu
 
 
-def scored_cpu(circuit, warmup, vectors, folder):
-    """ngspice CPU seconds of a fitness that scores a warm-up candidate and then the vectors.
-
-    Returns the CPU, the corner simulations after the warm-up and the results of every candidate.
-    """
-    before = children_cpu()
-    with pool.Fitness(circuit, deck.CORNERS, len(deck.CORNERS), folder) as scorer:
-        results = scorer.evaluate([warmup])
-        warm = scorer.simulations
-        if vectors:
-            results += scorer.evaluate(vectors)
-        simulations = (scorer.simulations - warm) * len(scorer.corners)
-        restarts = scorer.starts - len(scorer.corners)
-    return children_cpu() - before, simulations, results, restarts
-
-
 @dataclass
 class Simulation:
-    """ngspice CPU seconds of one corner simulation, and how it was measured."""
+    """ngspice CPU seconds of one corner simulation, and what it was measured on."""
 
     cpu: float
     simulations: int
     candidates: int
     failed: int
-    loads: float
 
 
 def simulation_cpu(circuit, candidates, seed, folder):
     """CPU of one corner simulation through kept sessions, over the hand-sized design and random vectors.
 
-    Every candidate is scored at all five corners with one session a corner, as the fitness
-    scores an evaluation of the optimisers. The warm-up candidate is drawn before the others.
+    Every candidate is scored at all five corners, as the fitness scores an evaluation of the
+    optimisers. The CPU is that of each ngspice process over the replies to the candidates, so the
+    model loads, and the loads again after a session fails, are not in it.
     """
     if not is_count(candidates) or candidates < 0:
         raise ValueError(f"candidates = {candidates!r} is not a count")
@@ -87,28 +71,17 @@ def simulation_cpu(circuit, candidates, seed, folder):
         shutil.rmtree(folder)
     space, _, _, _ = pool.setup(circuit)
     generator = numpy.random.default_rng(seed)
-    warmup = list(generator.random(space.dimension))
     hand = space.to_unit(space.values_of(sized.load(circuit / "sized.toml", list(space.devices))))
     vectors = [hand] + [list(generator.random(space.dimension)) for _ in range(candidates)]
-
-    # RUSAGE_CHILDREN counts a session only once it has quit and been waited for, so each
-    # reading is taken after the fitness has closed and holds the model loads. A first fitness
-    # scores the warm-up candidate alone, and its CPU is taken off that of the second.
-    loads, _, _, _ = scored_cpu(circuit, warmup, [], folder / "loads")
-    total, simulations, results, restarts = scored_cpu(circuit, warmup, vectors, folder / "scored")
-
-    # A session restarted after a fault loads its models again inside the measurement
-    if restarts:
-        reasons = [result.reason for result in results if result.failed]
-        raise ValueError(f"{restarts} sessions were restarted after a fault ({reasons[0] if reasons else 'no reason kept'}), "
-                         "and the simulation cost was not measured")
+    with pool.Fitness(circuit, deck.CORNERS, None, folder) as scorer:
+        results = scorer.evaluate(vectors)
+        total, simulations = scorer.simulation_cpu
     if simulations < 1:
         raise ValueError(f"{simulations} corner simulations were scored, and the simulation cost was not measured")
-    cpu = (total - loads) / simulations
+    cpu = total / simulations
     if not math.isfinite(cpu) or cpu <= 0:
-        raise ValueError(f"{total - loads:.3f} s of CPU over {simulations} corner simulations is no simulation cost")
-    scored = results[1:]
-    return Simulation(cpu, simulations, len(scored), sum(result.failed for result in scored), loads)
+        raise ValueError(f"{total:.3f} s of CPU over {simulations} corner simulations is no simulation cost")
+    return Simulation(cpu, simulations, len(results), sum(result.failed for result in results))
 
 
 def run(dimension, budget, seed, candidates, circuit, folder, names=OPTIMISERS):
@@ -122,11 +95,11 @@ def run(dimension, budget, seed, candidates, circuit, folder, names=OPTIMISERS):
         rows.append((name, str(budget), f"{total:.3f}", f"{spent:.3f}", f"{own * 1e6:.1f}", f"{ratio:.2e}"))
     print(table(rows))
     print(f"ratio = own CPU per evaluation / {simulation.cpu:.3f} s of CPU for one simulation at one corner")
-    print(f"simulation = ngspice CPU over {simulation.simulations} corner simulations through kept sessions, "
-          f"{simulation.candidates} candidates at {', '.join(deck.CORNERS)}, {simulation.failed} of them failed")
+    print(f"simulation = ngspice CPU of the replies to {simulation.simulations} corner simulations through kept "
+          f"sessions, {simulation.candidates} candidates at {', '.join(deck.CORNERS)}, {simulation.failed} of them "
+          "failed, model loads not counted")
     print(f"candidates = the hand-sized design and {candidates} uniform random vectors of seed {seed}, "
           "at every corner as the fitness scores an evaluation")
-    print(f"model loads and warm-up = {simulation.loads:.2f} s of CPU, measured apart and not counted")
     print(f"objective = sphere, dimension = {dimension}, budget = {budget}, seed = {seed}, configuration = defaults")
     print(f"commit = {commit()}")
     return 0 if all(math.isfinite(ratio) and ratio > 0 for ratio in ratios) else 1

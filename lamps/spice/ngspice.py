@@ -76,6 +76,8 @@ class Session:
         self.buffer = b""
         self.reply_seconds = 0.0
         self.silence_seconds = 0.0
+        self.reply_cpu = None
+        self.load_cpu = None
 
     @property
     def alive(self):
@@ -96,6 +98,7 @@ class Session:
         )
         self.buffer = b""
         lines = self.send(f"source {self.deck.name}")
+        self.load_cpu, self.reply_cpu = self.reply_cpu, None
         try:
             parse(lines)
             if not any(line.startswith("Circuit: ") for line in lines):
@@ -118,6 +121,7 @@ class Session:
         return figures
 
     def send(self, commands, timeout=None):
+        self.reply_cpu = None
         self.count += 1
         sentinel = f"LAMPS END {self.count}"
         try:
@@ -134,9 +138,19 @@ class Session:
 
     def read_until(self, sentinel, timeout):
         start = time.monotonic()
+        cpu = self.cpu_seconds()
         lines, self.buffer, self.silence_seconds = read(self.process, self.buffer, sentinel, timeout)
         self.reply_seconds = time.monotonic() - start
+        self.reply_cpu = self.cpu_seconds() - cpu
         return lines
+
+    def cpu_seconds(self):
+        """CPU time of the ngspice process so far, user and system, from /proc."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            raise SessionError("session", "the CPU time of ngspice cannot be read from /proc") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         if self.process is None:
