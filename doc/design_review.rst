@@ -293,4 +293,5 @@ without the work behind it. Each is mended with a test that fails on the code be
        least region device to the ``ic_`` figure of the ``region`` bench, and shows that the
        comparison fails on each figure doubled, halved, inverted and negated.
        ``tests/test_optim_benchmark.py`` checks the division against a stand-in of known cost and
-       fails a measurement with no simulation, a restarted session or no ngspice.
+       fails a measurement with no simulation or no ngspice, and ``tests/test_ngspice.py`` holds
+       the CPU of a session's load and replies to what the kernel gives for the ended process.

@@ -380,11 +380,11 @@ Ackley. PSO at 26 variables has 52 particles and so fewer than 80 iterations in 
 
 ``make bench-optim`` times each optimiser's own work on a free objective at n = 20 over 1000
 evaluations, with the objective's time taken off, and sets it against the CPU of one simulation
-at one corner measured in the same run. That cost is the ngspice CPU of scoring the hand-sized
-design and 10 uniform random vectors of seed 1 at the five corners through kept sessions, one
-session a corner, over the 55 corner simulations. The ngspice CPU is counted only once a session
-has quit, so a first fitness that scores a warm-up candidate alone gives the model loads, and
-they are taken off. At commit c1f54a9, on 8 cores shared with other runs, one simulation took
-0.886 s of CPU and the loads with the warm-up 30.0 s. The GA took 39.9 us an evaluation,
-simulated annealing 84.2 us and PSO 80.0 us, 4.5e-5 to 9.5e-5 of a simulation. Nine of the 11
-candidates failed, eight of them with the core current outside its window at the operating point.
+at one corner measured in the same run. That cost is the ngspice CPU of the replies to the
+hand-sized design and 10 uniform random vectors of seed 1 at the five corners through kept
+sessions, over the 55 corner simulations. Each session reads its process's CPU from ``/proc``
+before and after each reply, so the model loads are not in it, nor the loads again after a
+session that failed. ``tests/test_ngspice.py`` holds the load and the replies of one session to
+the CPU that the kernel gives for the process once it has ended. At commit a1f53fc, on 8 cores,
+one simulation took 0.615 s of CPU. The GA took 41.4 us an evaluation, simulated annealing
+79.3 us and PSO 53.7 us, 6.7e-5 to 1.3e-4 of a simulation. Nine of the 11 candidates failed.
