@@ -283,12 +283,13 @@ DC rows
 ~~~~~~~
 
 The DC benches ``tc``, ``line``, ``supply`` and ``mc`` load VREF with 1 pF and IBIAS with a
-diode-connected 2 by 2 um nfet, and print ``im_ratio``, the IBIAS current over the design IM of
-100 nA, which ``tc`` gives at the operating point and at the least and greatest current of its
-sweep. A figure that cannot be computed ends the run with an error. The table holds the worst value
-of each row from ``signoff run signoff/ueno_vref.toml --only spec`` on the schematic at commit
-6c6de73. The startup and zero_current rows are met on the schematic through the benches ``startup``
-and ``dcstart`` (see Start-up below), and the area row waits for the layout.
+diode-connected 2 by 2 um nfet, and print ``im_ratio``, the IBIAS current over the design IM of 100
+nA, which ``tc`` gives at the operating point and at the least and greatest current of its sweep. A
+figure that cannot be computed ends the run with an error. The table holds the worst value of each
+row from ``signoff run signoff/ueno_vref.toml --only spec`` on the schematic at commit 6c6de73, and
+the run of ``.ci/run`` at commit 945900a gave the same figures to the digits shown. The startup and
+zero_current rows are met on the schematic through the benches ``startup`` and ``dcstart`` (see
+Start-up below), and the area row waits for the layout.
 
 =============  =======================  ===========  ================  ==================  ==========
 Row            Figure                   Worst value  Where             Limit               Margin
@@ -331,7 +332,8 @@ needs the block broken at ``pgate`` and the region figures have no row of the sp
 through ``signoff sim`` at 1.4 V, and each fails CI if a point misses. The region check takes the
 units from the four lists of the bench, and fails a run whose log leaves out a figure of a listed
 unit, prints one twice or garbled, prints a name the bench does not list, or carries an ngspice
-error. Both were run at commit feac28c, on the block as the Design section gives it.
+error. Both were run at commit feac28c, on the block as the Design section gives it, and again in
+``.ci/run`` at commit 945900a with the same worst figures.
 
 ============================  =========================  ==================  ======================  ===================
 Check                         Figure                     Worst value         Where                   Limit
