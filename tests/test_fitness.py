@@ -93,7 +93,7 @@ def test_killed_session_is_restarted_and_its_candidate_failed(scorer, hand, tmp_
 @pytest.mark.parametrize(
     "answer, stage",
     [
-        (ngspice.SessionError("tc", "no answer after 2400 polls"), "tc"),
+        (ngspice.TimeOut("tc", "time-out: no output for 300 s, in two sessions"), "tc"),
         (ngspice.SessionError("session", "ngspice stopped before it took the commands"), "session"),
         ({"op_vref": [0.78]}, "op"),
         (ngspice.SessionError("warmup", "ngspice said: Error: no such vector"), "session"),

@@ -3,12 +3,12 @@
 import math
 
 from ...checks import is_finite
+from ...fitness.config import KELVIN
 from ...fitness.score import Failed
 from ...spice.deck import DeckError
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-KELVIN = 273.15
 
 # Heading, figure and format of each column of the corner table
 COLUMNS = (
