@@ -7,7 +7,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 SIZED := circuits/ueno_vref/sized.toml
 BINS := circuits/mos_bins/sized.toml
 
-.PHONY: venv netlist layout views test pytest test-figures score space-yield bench-fitness bench-optim compare known-minima stability region signoff pending clean
+.PHONY: venv netlist layout views test pytest test-figures score size size-short adopt space-yield bench-fitness bench-optim compare known-minima stability region signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -40,6 +40,24 @@ test-figures: venv
 # Figures at every corner and the score of the hand-sized design
 score: venv
 	$(RUN) -m lamps score $(SIZED)
+
+# The main job: the reference sized at every corner with the GA, its finalists through every
+# bench, and the winner with its report in runs/size. A stopped run continues from build/size.
+size: venv netlist
+	$(RUN) -m lamps size
+
+# A short run for CI: 200 candidates at tt, one finalist through every bench at tt, 27 C, 1.8 V
+SHORT := build/size-short
+
+size-short: venv netlist
+	rm -rf $(SHORT)
+	$(RUN) -m lamps size --budget 200 --corners tt --finalists 1 --point --folder $(SHORT)/run --out $(SHORT)
+	grep -q -E '^(The winner is finalist|There is no winner)' $(SHORT)/report.md
+
+# Copy the winner of runs/size over the sized design, write its fault patch and the views
+adopt: venv
+	$(RUN) -m lamps adopt runs/size
+	$(MAKE) views
 
 # Share of 200 uniform random candidates that work at every corner, with its interval and the
 # failing corners by stage, corner and side, not a test. WORKERS left empty runs one a core.

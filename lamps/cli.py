@@ -11,7 +11,7 @@ from .design import netlist, sized
 from .fitness import benchmark, pool, report, space_yield
 from .layout import bins, stack
 from .search import benchmark as search_benchmark
-from .search import compare
+from .search import compare, size
 from .spice import deck
 
 CIRCUIT = "circuits/ueno_vref"
@@ -76,6 +76,23 @@ def main(argv=None):
     side.add_argument("--circuit", default=CIRCUIT)
     side.add_argument("--folder", default=str(compare.FOLDER))
 
+    sizing = commands.add_parser("size", help="size a block at every corner, then its finalists through every bench")
+    sizing.add_argument("--optimiser", default=size.OPTIMISER, choices=list(compare.OPTIMISERS))
+    sizing.add_argument("--budget", type=int, default=size.BUDGET, help="candidates of the search")
+    sizing.add_argument("--seed", type=int, default=size.SEED)
+    sizing.add_argument("--corners", default=",".join(deck.CORNERS), help="comma-separated process corners")
+    sizing.add_argument("--workers", type=int, help="sessions run at once (default: one per core)")
+    sizing.add_argument("--finalists", type=int, default=size.FINALISTS)
+    sizing.add_argument("--point", action="store_true",
+                        help="run the finalists' benches at tt, 27 C, 1.8 V alone, without mismatch samples")
+    sizing.add_argument("--circuit", default=CIRCUIT)
+    sizing.add_argument("--folder", default=str(size.FOLDER), help="journal and run folders; a run there continues")
+    sizing.add_argument("--out", default=str(size.OUT), help="folder of the winner and the report")
+
+    adoption = commands.add_parser("adopt", help="copy a sizing run's winner over the sized design and write its fault patch")
+    adoption.add_argument("run", nargs="?", default=str(size.OUT))
+    adoption.add_argument("--circuit", default=CIRCUIT)
+
     stability = commands.add_parser("stability", help="loop gain at pgate by Tian's method over corners, temperatures and supplies")
     stability.add_argument("--corners", default=",".join(deck.CORNERS), help="comma-separated process corners")
     stability.add_argument("--temps", default=",".join(f"{value:g}" for value in loop.TEMPERATURES), help="comma-separated temperatures in C")
@@ -120,6 +137,11 @@ def main(argv=None):
         elif args.command == "compare":
             return compare.run(args.circuit, args.optimisers.split(","), [int(seed) for seed in args.seeds.split(",")],
                                args.budget, args.corners.split(","), args.jobs, args.folder)
+        elif args.command == "size":
+            return size.run(args.circuit, args.optimiser, args.seed, args.budget, args.corners.split(","), args.workers,
+                            args.finalists, args.point, args.folder, args.out)
+        elif args.command == "adopt":
+            return size.adopt(args.run, args.circuit)
         elif args.command == "stability":
             if args.signoff:
                 return loop.signoff()
