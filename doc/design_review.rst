@@ -230,7 +230,9 @@ budgets of CI, and the last section answers them as far as the optimisers go.
      - ``startup_removed`` removes every start-up device, and a test tries every patch.
      - ``tests/test_faults.py`` applies every patch to a copy with ``patch --dry-run`` and no
        fuzz, and checks that the patched template has no start-up device left and every other
-       device in place. ``make adopt``, which regenerates ``mn4_w_halved``, is not built yet.
+       device in place. ``make adopt`` writes ``mn4_w_halved`` against the adopted design with the
+       slope it adds by the hand calculation, and ``tests/test_size.py`` applies the patch it
+       writes.
 
 Checks and figures of the sizing tool
 -------------------------------------

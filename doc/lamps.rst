@@ -670,8 +670,59 @@ one island of 100. SA reached the least single score, 0.878, and the worst media
 tells little about it. At 300 simulations the GA has run three generations and the surrogate swarm
 six iterations, so this ranks the first part of a run, not its end. At tt the hand-sized design
 scores 1.76 with a TC of 42.18 ppm/C (``lamps score --corners tt`` at commit 8a2403a), and every
-optimiser passed it within 300 simulations on every seed. ``make size``, which will run the default
-at all five corners, is not built yet.
+optimiser passed it within 300 simulations on every seed.
+
+Sizing run
+----------
+
+``make size`` runs ``lamps size``, the main job of the tool. The GA at its defaults, seed 1, sizes
+``ueno_vref`` over ``circuits/ueno_vref/space.toml`` with the fitness at the five corners, 2000
+candidates with one worker a core. It prints a line after each batch with the candidates done of
+the budget, the best score, and the worst-corner TC and RL of the best candidate with their corners.
+
+Every batch goes as one line to ``build/size/journal.jsonl``, which begins with the optimiser, seed,
+budget, corners and digests of the design space, the fitness configuration and the fitness
+templates. A run started again in the same folder replays the optimiser from its seed and serves
+each batch from the journal while it holds one, after checking that the seed draws the same
+vectors, and simulates from the first batch that is missing. A design of an earlier batch is judged
+by its record in the journal, so a resumed run gives the same scores as an unbroken one. A last
+line cut short by a stop is dropped and its batch run again, and a journal of other settings or
+digests is refused, with the setting that differs named.
+
+The fitness holds no transient, so the search can rank first a candidate that starts slowly or has
+little phase margin. The best five distinct designs that worked at every corner are therefore the
+finalists. Each runs through every bench of ``signoff/ueno_vref.toml`` on the schematic with
+``signoff sim --schematic``, at every corner and condition of every row, and through the loop-gain
+and region checks. signoff judges each row. The winner is the finalist of least score that meets
+every row and both checks, and a finalist that misses one row loses whatever its score. A bench
+result that is missing or cannot be read stops the stage, and the run then names no winner and
+exits with an error.
+
+The run writes the winner to ``runs/size/sized.toml`` and its figures to ``runs/size/winner.json``,
+both generated, and ``runs/size/report.md``. The report gives the run's settings and counts, the
+winner's figures at every corner beside those of the design held in
+``circuits/ueno_vref/sized.toml``, the terms of both scores, the variables of both, each finalist
+with the reason it lost, the surrogate's error where the optimiser has one, and the commit. Where
+there is no winner it says why.
+
+``make adopt`` copies the winner over ``circuits/ueno_vref/sized.toml``, writes the views, and
+writes ``tests/faults/mn4_w_halved.patch`` against the adopted design, since its hunk holds the
+literal width of Mn4. Its first lines give the slope that the fault adds to VREF by the hand
+calculation, n (k/q) ln(W/W') with n = 1.4, and the box TC that slope gives on a flat VREF. It
+refuses a run folder without a winner. Adopting a design is a commit of its own.
+
+``make test`` runs a short sizing run, ``make size-short``, of 200 candidates at tt with its one
+finalist through every bench at tt, 27 C and 1.8 V without mismatch samples, and checks that the
+report names a winner or says why there is none. A finalist through every condition is a second
+spec run, which CI has no room for.
+
+``tests/test_size.py`` runs the search on a stub fitness over the real design space. It stops a
+run after two batches and checks that the resumed run and its journal equal an unbroken run's,
+cuts the last line of a journal short, refuses a journal of another seed, a batch that the seed
+does not draw, and four kinds of damaged line. It checks that a finalist that misses a row is not
+the winner in both orders of score and both orders of the list, that a missing or garbled bench
+result fails the stage, and that ``make adopt`` refuses a folder without a winner or without its
+VREF. The fault patch it writes is applied with ``patch --dry-run`` and no fuzz.
 
 Known minima
 ------------

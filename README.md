@@ -8,11 +8,14 @@ The reference is built at schematic level: its netlist `views/ueno_vref.spice` i
 
 The project runs on a machine with Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which judges every layout, netlist and bench. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The test command is
+On a fresh machine two commands set up and run everything:
 
+    make size
     make test
 
-It makes the virtual environment, builds the netlists, runs pytest, runs the loop-gain and saturation checks of the reference, builds the layouts from source, prints `signoff/pending`, runs `signoff run signoff/ueno_vref.toml` whole, and then `signoff run signoff/ueno_vref_crossing.toml`, the start-up of the reference with its resistors and capacitors at their high and low corners. The sizing job, `make size`, does not exist yet.
+`make size` is the main job. It makes the virtual environment, builds the netlists and sizes `ueno_vref` over its design space `circuits/ueno_vref/space.toml` with the GA at all five corners, 2000 candidates with one worker a core, printing a line a batch. It then runs the best five distinct designs through every bench of `signoff/ueno_vref.toml` on the schematic and through the loop-gain and region checks, and writes the best that meets every row to `runs/size/sized.toml` with its report `runs/size/report.md`. A run that is stopped continues from its last batch in `build/size` when started again. `make adopt` copies the winner over `circuits/ueno_vref/sized.toml`, writes the views and the patch of the fault `mn4_w_halved` against it.
+
+`make test` is the test command. It runs pytest, the loop-gain and saturation checks of the reference and a short sizing run (200 candidates at tt, its finalist at tt, 27 C and 1.8 V), builds the layouts from source, prints `signoff/pending`, runs `signoff run signoff/ueno_vref.toml` whole, and then `signoff run signoff/ueno_vref_crossing.toml`, the start-up of the reference with its resistors and capacitors at their high and low corners.
 
 The fitness function of the sizing tool scores one sized design at every process corner:
 
@@ -28,14 +31,17 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `make views` | copies the built netlists over the committed views in `views/` |
 | `make stability` | the loop gain of the reference at `pgate` by Tian's method at every corner, temperature and supply; fails below 45 degrees of phase margin |
 | `make region` | the saturation margin of every device at 1.4 V at every corner and on mismatch samples, through `signoff sim`; fails where a device falls below vdsat |
-| `make score` | `lamps score` on the hand-sized design |
+| `make size` | the sizing run of `ueno_vref` at every corner, its finalists through every bench, and the winner with its report in `runs/size` |
+| `make size-short` | the short sizing run of CI, in `build/size-short` |
+| `make adopt` | the winner of `runs/size` over the sized design, with its views and the patch of `mn4_w_halved` |
+| `make score` | `lamps score` on the sized design |
 | `make bench-fitness` | the benchmark of kept ngspice sessions against a fresh `ngspice -b` per candidate and corner, not a test |
 | `make bench-optim` | the optimisers' own CPU time per evaluation against one simulation measured in the same run, not a test |
 | `make compare` | the six optimisers at their defaults on the fitness at tt, three seeds of 300 simulations each, and the one of least median best score; outside CI |
 | `make known-minima` | every optimiser on every known-minimum case, the peers' cases that `make test` leaves out included, and the table of the runs; outside CI |
 | `make space-yield` | the share of 200 uniform random candidates of `SEED` that work at all five corners, with its interval and the failures by stage, corner and side; outside CI |
 | `make test-figures` | the tests of the figures of `ueno_vref` alone, as the planted fault `tc_minmax_swapped` runs them |
-| `make test` | pytest, the builds, `signoff/pending` and both sign-off runs |
+| `make test` | pytest, the loop-gain and region checks, the short sizing run, the builds, `signoff/pending` and both sign-off runs |
 
 ## Layout
 
