@@ -1,5 +1,7 @@
+import json
 import math
 import os
+import queue
 import re
 import shutil
 import signal
@@ -77,17 +79,67 @@ def test_killed_session_is_restarted_and_its_candidate_failed(scorer, hand, tmp_
     assert killed.score == failure_score("session", scorer.config)
     assert "tt: " in killed.reason
 
-    # the next candidate runs in a new session, and agrees with a batch run of its own
+    # the next candidate runs in a new session, and gives the figures of a batch run on the whole library
     x = vector(scorer, values, Wp=values["Wp"] + 1.0)
     after = scorer.evaluate([x])[0]
     assert not after.failed, after.reason
     sized_path = tmp_path / "candidate.sized.toml"
     scorer.space.write_sized(scorer.space.from_unit(x), sized_path)
     path = scorer.decks.write_batch(tmp_path, "tt", sized_path, "candidate")
+    assert f".lib {deck.models()} tt" in path.read_text()
     batch = scorer.block.figures(ngspice.batch(path), scorer.config)
-    for name in ("vref", "im_ratio", "idd_ua", "tc_ppm", "rl_ppm"):
-        assert after.corners["tt"][name] == pytest.approx(batch[name], rel=1e-4)
+    assert after.corners["tt"] == batch
     assert "stage=session" in (scorer.folder / "fitness.log").read_text()
+
+
+# Prints of candidates through the kept sessions
+
+RECORDED = "fitness_alterparam_prints.json"
+
+
+def prints(worker, corner, sizes):
+    """The raw prints of one candidate at one corner, or the stage at which its session failed."""
+    try:
+        return worker.evaluate(corner, sizes)
+    except ngspice.SessionError as error:
+        return {"error": error.stage}
+
+
+@pytest.fixture(scope="module")
+def recorded(root):
+    candidates = json.loads((root / "tests" / "cases" / RECORDED).read_text())["candidates"]
+    assert sum(all("error" not in printed for printed in candidate["corners"].values()) for candidate in candidates) >= 3
+    return candidates
+
+
+def test_candidate_prints_the_same_after_another_and_in_a_fresh_session(scorer, recorded, tmp_path):
+    first, second = (scorer.space.expand(candidate["values"]) for candidate in recorded[:2])
+    kept = pool.Worker(0, scorer.decks, tmp_path, queue.Queue())
+    fresh = pool.Worker(1, scorer.decks, tmp_path, queue.Queue())
+    try:
+        a, b, again = (prints(kept, "tt", sizes) for sizes in (first, second, first))
+        anew = prints(fresh, "tt", first)
+    finally:
+        kept.drop("tt")
+        fresh.drop("tt")
+    assert kept.starts == 1 and kept.loads == 3 and kept.replies == 3
+    assert "error" not in a and a != b
+    assert again == a
+    assert anew == a
+
+
+def test_prints_equal_those_of_the_alterparam_sessions(root, recorded, tmp_path):
+    space, _, _, decks = pool.setup(root / "circuits" / "ueno_vref")
+    worker = pool.Worker(0, decks, tmp_path, queue.Queue())
+    try:
+        for corner in deck.CORNERS:
+            for index, candidate in enumerate(recorded):
+                printed = prints(worker, corner, space.expand(candidate["values"]))
+                assert printed == candidate["corners"][corner], f"candidate {index} at {corner}"
+            worker.drop(corner)
+    finally:
+        for corner in list(worker.sessions):
+            worker.drop(corner)
 
 
 @pytest.mark.parametrize(
@@ -352,31 +404,46 @@ def test_owners_keep_sessions_few(corners, count, expected):
     assert pool.owners(corners, count) == expected
 
 
-# Block netlist of a run folder
+# Decks of a run folder
 
-def test_block_left_by_another_design_is_replaced(root, tmp_path):
+def test_deck_left_by_another_design_is_replaced(root, tmp_path):
     # A folder that held the block of another design, with a fifth unit of MR1, scores
     # the design of this run, and its IM at tt is that of a fresh folder.
     folder = tmp_path / "reused"
     with pool.Fitness(root / "circuits" / "ueno_vref", ["tt"], 1, tmp_path / "fresh") as scorer:
         values = scorer.space.values_of(sized.load(root / "circuits" / "ueno_vref" / "sized.toml"))
         fresh = scorer.evaluate([scorer.space.to_unit(values)])[0]
-        text = (tmp_path / "fresh" / "worker0" / scorer.decks.block_name).read_text()
-    stale = text.replace("XMR1_4 mr1_3 VREF VSS", "XMR1_4 mr1_3 VREF mr1_4").replace(
-        "* Error amplifier", "XMR1_5 mr1_4 VREF VSS VSS sky130_fd_pr__nfet_01v8 w={mr1_w} l={mr1_l} m=1 mult=1\n\n* Error amplifier")
+        text = (tmp_path / "fresh" / "worker0" / "tt.block.spice").read_text()
+    unit = re.search(r"^XMR1_4 mr1_3 VREF VSS VSS (\S+) .*$", text, re.MULTILINE)
+    stale = text.replace(unit.group(0), unit.group(0).replace("VREF VSS", "VREF mr1_4", 1)).replace(
+        "* Error amplifier", f"XMR1_5 mr1_4 VREF VSS VSS {unit.group(1)} w=1 l=9 m=1 mult=1\n\n* Error amplifier")
     assert stale != text
     (folder / "worker0").mkdir(parents=True)
-    (folder / "worker0" / scorer.decks.block_name).write_text(stale)
+    (folder / "worker0" / "tt.block.spice").write_text(stale)
     with pool.Fitness(root / "circuits" / "ueno_vref", ["tt"], 1, folder) as again:
         reused = again.evaluate([again.space.to_unit(values)])[0]
-        assert (folder / "worker0" / again.decks.block_name).read_text() == text
-    assert reused.corners["tt"]["im_ratio"] == pytest.approx(fresh.corners["tt"]["im_ratio"], rel=1e-9)
+        assert (folder / "worker0" / "tt.block.spice").read_text() == text
+    assert reused.corners["tt"] == fresh.corners["tt"]
 
 
-def test_block_is_written_once_in_each_folder(root, tmp_path):
-    decks = pool.setup(root / "circuits" / "ueno_vref")[3]
-    decks.write_session(tmp_path, "tt")
-    block = tmp_path / decks.block_name
-    block.write_text("written by the first session\n")
-    decks.write_session(tmp_path, "ss")
-    assert block.read_text() == "written by the first session\n"
+def test_candidate_deck_holds_literal_sizes_and_cut_bins(root, tmp_path):
+    space, _, _, decks = pool.setup(root / "circuits" / "ueno_vref")
+    values = space.values_of(sized.load(root / "circuits" / "ueno_vref" / "sized.toml"))
+    path = decks.write_candidate(tmp_path, "ss", space.expand(values))
+    assert path == tmp_path / "ss.sp"
+    assert (tmp_path / ".spiceinit").read_text() == deck.SPICEINIT
+    assert ".include ss.models.spice" in path.read_text() and ".include ss.block.spice" in path.read_text()
+    block = (tmp_path / "ss.block.spice").read_text()
+    models = (tmp_path / "ss.models.spice").read_text()
+    assert "{" not in block
+
+    # every kit transistor names a subcircuit of at most four bins, written once
+    instances = [line.split() for line in (block + path.read_text()).splitlines() if line.startswith("X")]
+    transistors = [words[5] for words in instances if len(words) > 5 and "fet_01v8" in words[5]]
+    assert transistors and all(re.fullmatch(r"sky130_fd_pr__[np]fet_01v8__\d+(_\d+)*", name) for name in transistors)
+    used = set(transistors)
+    for name in used:
+        body = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends {name}$", models, re.MULTILINE | re.DOTALL)
+        assert body and 1 <= body.group(0).count(".model ") <= 4, name
+    assert len(re.findall(r"^\.subckt", models, re.MULTILINE)) == len(used) + 1
+    assert "parameters_fet_ss.spice" in models and "parameters_fet_tt.spice" not in models

@@ -58,18 +58,48 @@ def test_parse_lets_an_echoed_command_through():
 
 # sessions on a resistor divider
 
-def test_session_takes_candidates_by_alterparam(session):
+def test_session_takes_each_rewritten_deck(session, divider):
     assert session.run(MEASURE) == {"out_v": [0.5]}
-    assert session.run(f"alterparam rtop = 3k\nreset\n{MEASURE}") == {"out_v": [0.25]}
+    text = divider.read_text()
+    divider.write_text(text.replace("rtop=1k", "rtop=3k"))
+    session.load()
     assert session.run(MEASURE) == {"out_v": [0.25]}
+    divider.write_text(text)
+    session.load()
+    assert session.run(MEASURE) == {"out_v": [0.5]}
+    assert session.alive
 
 
 def test_error_closes_the_session(session):
-    with pytest.raises(SessionError, match="not found"):
-        session.run(f"alterparam rnone = 3k\nreset\n{MEASURE}")
+    with pytest.raises(SessionError, match="invalid"):
+        session.run(f"let wrong = nothere + 1\n{MEASURE}")
     assert not session.alive
     with pytest.raises(SessionError, match="not running"):
         session.run(MEASURE)
+    with pytest.raises(SessionError, match="not running"):
+        session.load()
+
+
+@pytest.mark.parametrize(
+    "text, words",
+    [
+        ("broken deck\nR1 in\n.end\n", "ignored"),
+        ("broken deck\n.include absent.spice\nR1 in 0 1k\n.end\n", "Could not find include file"),
+    ],
+)
+def test_load_of_a_broken_deck_closes_the_session(session, divider, text, words):
+    divider.write_text(text)
+    with pytest.raises(SessionError, match=words) as caught:
+        session.load()
+    assert caught.value.stage == "session"
+    assert not session.alive
+
+
+def test_load_of_a_removed_deck_closes_the_session(session, divider):
+    divider.unlink()
+    with pytest.raises(SessionError, match="no deck"):
+        session.load()
+    assert not session.alive
 
 
 def test_killed_session_fails_its_candidate(session):
@@ -190,7 +220,7 @@ def test_read_refuses_an_early_end():
 
 
 def test_reply_cpu_adds_up_to_the_cpu_of_the_process(divider):
-    # The CPU of the load and of each reply, read from /proc, against what the kernel gives the
+    # The CPU of each load and of each reply, read from /proc, against what the kernel gives the
     # parent for the process once it has ended.
     def children():
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -199,13 +229,15 @@ def test_reply_cpu_adds_up_to_the_cpu_of_the_process(divider):
     before = children()
     session = Session(divider)
     session.start()
+    loads = [session.load_cpu]
     replies = []
     for _ in range(3):
         session.run("dc v1 0 1 5e-6\nlet out_v = v(out)[0]\nprint out_v")
         replies.append(session.reply_cpu)
-    load = session.load_cpu
+        session.load()
+        loads.append(session.load_cpu)
     session.close()
     total = children() - before
 
     assert min(replies) > 0.05
-    assert load + sum(replies) == pytest.approx(total, abs=0.05)
+    assert sum(loads) + sum(replies) == pytest.approx(total, abs=0.05)

@@ -1,6 +1,5 @@
 import logging
 import queue
-import shutil
 
 import pytest
 
@@ -13,20 +12,20 @@ MEASURE = "op\nlet out_v = v(out)\nprint out_v"
 
 
 class Divider:
-    """Decks of a resistor divider in place of a block, with fixed commands for every candidate."""
+    """Decks of a resistor divider in place of a block, its top resistor the candidate, with fixed commands."""
 
     def __init__(self, cases, commands):
         self.source = cases / "divider.sp"
         self.commands = commands
 
-    def write_session(self, folder, corner):
+    def write_candidate(self, folder, corner, sizes):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(deck.SPICEINIT)
         path = folder / f"{corner}.sp"
-        shutil.copyfile(self.source, path)
+        path.write_text(self.source.read_text().replace("rtop=1k", f"rtop={sizes.get('rtop', '1k')}"))
         return path
 
-    def measure(self, changes):
+    def measure(self):
         return self.commands
 
 
@@ -36,7 +35,7 @@ def short_time_out(monkeypatch):
 
 
 def worker(cases, tmp_path, commands):
-    return pool.Worker(0, Divider(cases, commands), tmp_path, queue.Queue(), {})
+    return pool.Worker(0, Divider(cases, commands), tmp_path, queue.Queue())
 
 
 def test_hung_candidate_runs_again_and_then_fails(cases, tmp_path, short_time_out, caplog):
@@ -66,16 +65,39 @@ def test_prompt_candidate_fires_nothing(cases, tmp_path, short_time_out):
     assert prompt.timeouts == 0 and prompt.starts == 1
     assert 0 < prompt.slowest < ngspice.TIMEOUT
     assert prompt.replies == 1 and prompt.reply_cpu >= 0
+    assert prompt.loads == 1 and prompt.load_cpu >= 0
     prompt.drop("tt")
 
 
+def test_each_candidate_loads_its_own_deck_in_the_kept_session(cases, tmp_path):
+    # A, B, A in one session, and A the same both times
+    kept = worker(cases, tmp_path, MEASURE)
+    answers = [kept.evaluate("tt", {"rtop": top}) for top in ("1k", "3k", "1k")]
+    assert answers == [{"out_v": [0.5]}, {"out_v": [0.25]}, {"out_v": [0.5]}]
+    assert kept.starts == 1 and kept.loads == 3 and kept.replies == 3
+    kept.drop("tt")
+
+
 def test_other_faults_are_not_retried(cases, tmp_path):
-    broken = worker(cases, tmp_path, "alterparam rnone = 3k\nreset\n" + MEASURE)
-    with pytest.raises(ngspice.SessionError, match="not found") as caught:
+    broken = worker(cases, tmp_path, "let wrong = nothere + 1\n" + MEASURE)
+    with pytest.raises(ngspice.SessionError, match="invalid") as caught:
         broken.evaluate("tt", {})
     assert not isinstance(caught.value, ngspice.TimeOut)
     assert broken.timeouts == 0
     assert broken.replies == 1
+    assert "tt" not in broken.sessions
+
+
+def test_deck_that_does_not_load_fails_its_candidate_and_the_next_starts_afresh(cases, tmp_path):
+    divider = worker(cases, tmp_path, MEASURE)
+    assert divider.evaluate("tt", {}) == {"out_v": [0.5]}
+    with pytest.raises(ngspice.SessionError, match="ignored") as caught:
+        divider.evaluate("tt", {"rtop": "1k\nR9 out"})
+    assert caught.value.stage == "session"
+    assert "tt" not in divider.sessions
+    assert divider.evaluate("tt", {}) == {"out_v": [0.5]}
+    assert divider.starts == 2 and divider.loads == 3
+    divider.drop("tt")
 
 
 @pytest.mark.parametrize("count", [0, 3])

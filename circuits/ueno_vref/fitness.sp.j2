@@ -1,5 +1,5 @@
 ueno_vref fitness deck, corner {{ corner }}
-.lib {{ models }} {{ corner }}
+{{ library }}
 .include {{ block }}
 
 * Solver tolerances and the iteration limits of the fitness

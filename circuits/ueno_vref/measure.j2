@@ -1,7 +1,3 @@
-{% if session %}{% for name, value in changes %}alterparam ueno_vref {{ name }} = {{ value }}
-{% endfor %}reset
-destroy all
-{% endif -%}
 option temp={{ operating.temperature }}
 
 echo LAMPS STAGE op

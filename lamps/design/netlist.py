@@ -1,5 +1,6 @@
 """Netlists rendered by Jinja2 from a sized design."""
 
+import functools
 from pathlib import Path
 
 import jinja2
@@ -43,17 +44,27 @@ def defaults(devices):
 
 
 def render(template, sized_path, required=(), parameters=False):
-    template = Path(template)
     devices = sized.load(sized_path, required)
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(template.parent)),
+    return render_devices(template, devices, Path(sized_path).as_posix(), parameters)
+
+
+@functools.cache
+def environment(folder):
+    """One environment a folder of templates, which keeps each template compiled until it changes."""
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    text = environment.get_template(template.name).render(
+
+
+def render_devices(template, devices, source, parameters=False):
+    """A netlist of devices that were not read from a file; source names where they came from."""
+    template = Path(template)
+    text = environment(str(template.parent.resolve())).get_template(template.name).render(
         devices=devices,
         size=size_parameters if parameters else size,
         parameters=defaults(devices) if parameters else [],
-        source=Path(sized_path).as_posix(),
+        source=source,
     )
     return text

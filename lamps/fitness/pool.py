@@ -4,10 +4,11 @@ import logging
 import os
 import queue
 import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..design import area, netlist, sized
+from ..design import area
 from ..design import space as spaces
 from ..spice import deck, ngspice
 from . import block as blocks
@@ -74,94 +75,92 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def defaults(sized_path):
-    """Parameter values of the block as rendered, which a fresh session holds."""
-    values = {}
-    for pair in netlist.defaults(sized.load(sized_path)):
-        name, value = pair.split("=", 1)
-        values[name] = value
-    return values
-
-
 class Worker(threading.Thread):
     """One run folder, and one session per corner that it has been asked for."""
 
-    def __init__(self, index, decks, folder, answers, initial):
+    def __init__(self, index, decks, folder, answers):
         super().__init__(name=f"fitness-worker-{index}", daemon=True)
         self.decks = decks
         self.folder = Path(folder) / f"worker{index}"
         self.tasks = queue.Queue()
         self.answers = answers
-        self.initial = initial
         self.sessions = {}
-        self.applied = {}
         self.timeouts = 0
         self.starts = 0
         self.slowest = 0.0
         self.silence = 0.0
+        self.deck_cpu = 0.0
+        self.loads = 0
+        self.load_cpu = 0.0
         self.replies = 0
         self.reply_cpu = 0.0
-
-    def session(self, corner):
-        if corner not in self.sessions:
-            path = self.decks.write_session(self.folder, corner)
-            session = ngspice.Session(path)
-            self.starts += 1
-            session.start()
-            self.sessions[corner] = session
-            self.applied[corner] = dict(self.initial)
-        return self.sessions[corner]
 
     def drop(self, corner):
         session = self.sessions.pop(corner, None)
         if session is not None:
             session.close()
-        self.applied.pop(corner, None)
 
-    def evaluate(self, corner, parameters):
+    def evaluate(self, corner, sizes):
         """The figures of one corner; a time-out is tried once more in a fresh session."""
         try:
-            return self.attempt(corner, parameters)
+            return self.attempt(corner, sizes)
         except ngspice.TimeOut as first:
             self.timeouts += 1
             log.info("time-out at %s, %s; the candidate runs once more in a fresh session", corner, first.reason)
         try:
-            return self.attempt(corner, parameters)
+            return self.attempt(corner, sizes)
         except ngspice.TimeOut as second:
             self.timeouts += 1
             log.info("time-out at %s again, %s; the candidate fails", corner, second.reason)
             raise ngspice.TimeOut(second.stage, f"{second.reason}, in two sessions") from None
 
-    def attempt(self, corner, parameters):
+    def attempt(self, corner, sizes):
+        """Load the candidate's deck in the corner's session, starting one if there is none, and measure it."""
         session = None
         try:
-            session = self.session(corner)
-            applied = self.applied[corner]
-            changes = [(name, value) for name, value in parameters.items() if applied.get(name) != value]
-
-            # The parameters count as applied only once the candidate has run, since a fault
-            # restarts the session from the values of the rendered block.
-            figures = session.run(self.decks.measure(changes))
-            applied.update(parameters)
-            return figures
+            start = time.thread_time()
+            path = self.decks.write_candidate(self.folder, corner, sizes)
+            self.deck_cpu += time.thread_time() - start
+            session = self.sessions.get(corner)
+            if session is None:
+                session = ngspice.Session(path)
+                self.sessions[corner] = session
+                self.starts += 1
+                session.start()
+            else:
+                session.load()
+            self.count(session)
+            return session.run(self.decks.measure())
         except ngspice.SessionError:
             self.drop(corner)
             raise
         finally:
-            if session is not None and session.reply_cpu is not None:
-                self.replies += 1
-                self.reply_cpu += session.reply_cpu
-                self.slowest = max(self.slowest, session.reply_seconds)
-                self.silence = max(self.silence, session.silence_seconds)
+            if session is not None:
+                self.count(session)
+
+    def count(self, session):
+        """Add the CPU and the time of the session's last load or last reply, each once."""
+        if session.load_cpu is not None:
+            self.loads += 1
+            self.load_cpu += session.load_cpu
+            session.load_cpu = None
+        elif session.reply_cpu is not None:
+            self.replies += 1
+            self.reply_cpu += session.reply_cpu
+            session.reply_cpu = None
+        else:
+            return
+        self.slowest = max(self.slowest, session.reply_seconds)
+        self.silence = max(self.silence, session.silence_seconds)
 
     def run(self):
         while True:
             task = self.tasks.get()
             if task is None:
                 break
-            token, corner, parameters = task
+            token, corner, sizes = task
             try:
-                self.answers.put((token, corner, self.evaluate(corner, parameters)))
+                self.answers.put((token, corner, self.evaluate(corner, sizes)))
             except ngspice.SessionError as error:
                 self.answers.put((token, corner, error))
             except Exception as error:
@@ -176,7 +175,7 @@ def setup(circuit):
     space = spaces.load(circuit / "space.toml")
     config = configs.load(circuit / "fitness.toml")
     block = blocks.find(circuit.name)
-    decks = deck.Decks(circuit, circuit / "sized.toml", block.context(space, config))
+    decks = deck.Decks(circuit, block.context(space, config))
     return space, config, block, decks
 
 
@@ -207,8 +206,9 @@ class Fitness:
         count = cores() if workers is None else workers
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise ValueError(f"workers = {workers!r} is not a count of at least 1")
-        initial = defaults(circuit / "sized.toml")
-        self.workers = [Worker(index, self.decks, self.folder, self.answers, initial) for index in range(count)]
+        for corner in self.corners:
+            self.decks.library(corner)
+        self.workers = [Worker(index, self.decks, self.folder, self.answers) for index in range(count)]
         self.owners = owners(self.corners, count)
         self.turns = dict.fromkeys(self.corners, 0)
         for worker in self.workers:
@@ -239,20 +239,30 @@ class Fitness:
 
     @property
     def starts(self):
-        """Sessions started so far, each with a model load; more than the corners means restarts."""
+        """Sessions started so far; more than the corners means restarts."""
         return sum(worker.starts for worker in self.workers)
 
     @property
     def simulation_cpu(self):
-        """ngspice CPU seconds of the candidates' replies at one corner so far, and their count.
+        """ngspice CPU seconds of the candidates' replies to the measurement at one corner so far, and their count.
 
-        Model loads are not in it, and a reply that printed an error counts once it was read.
+        The loads of the decks are not in it, and a reply that printed an error counts once it was read.
         """
         return sum(worker.reply_cpu for worker in self.workers), sum(worker.replies for worker in self.workers)
 
     @property
+    def load_cpu(self):
+        """ngspice CPU seconds of the decks loaded so far, the first of each session included, and their count."""
+        return sum(worker.load_cpu for worker in self.workers), sum(worker.loads for worker in self.workers)
+
+    @property
+    def deck_cpu(self):
+        """CPU seconds that the workers spent writing the decks of candidates so far."""
+        return sum(worker.deck_cpu for worker in self.workers)
+
+    @property
     def slowest(self):
-        """The longest reply of a candidate at one corner so far, and the longest silence in one, in seconds."""
+        """The longest reply at one corner so far, a load or a measurement, and the longest silence in one, in seconds."""
         return max(worker.slowest for worker in self.workers), max(worker.silence for worker in self.workers)
 
     def evaluate(self, vectors):
@@ -271,10 +281,9 @@ class Fitness:
     def run(self, pending):
         tokens = list(pending)
         for token, sizes in enumerate(pending.values()):
-            parameters = deck.parameters(sizes)
             for corner in self.corners:
                 serving = self.owners[corner]
-                self.workers[serving[self.turns[corner] % len(serving)]].tasks.put((token, corner, parameters))
+                self.workers[serving[self.turns[corner] % len(serving)]].tasks.put((token, corner, sizes))
                 self.turns[corner] += 1
         answers = {}
         for _ in range(len(tokens) * len(self.corners)):

@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from ..design import netlist, sized
+from . import kit
 
 KIT = "sky130A"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
@@ -31,14 +32,14 @@ class DeckError(ValueError):
     pass
 
 
-def models(kit=KIT):
+def models(name=KIT):
     """The combined model library of the kit under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DeckError("PDK_ROOT is not set, so the model library cannot be found")
-    path = Path(root) / kit / LIBRARY
+    path = Path(root) / name / LIBRARY
     if not path.is_file():
-        raise DeckError(f"no model library {path}: is the kit {kit} installed under PDK_ROOT?")
+        raise DeckError(f"no model library {path}: is the kit {name} installed under PDK_ROOT?")
     return path
 
 
@@ -61,16 +62,12 @@ def environment(folder):
     )
 
 
-def parameters(sizes):
-    """Subcircuit parameter values of expanded sizes, written as the parametric netlist writes them."""
-    values = {}
-    for device_name, entry in sizes.items():
-        device = sized.Device(device_name, entry["model"], entry["w"], entry["l"], entry["units"], 1, entry["stack"])
-        names = netlist.names(device)
-        values[names["w"]] = f"{entry['w']:g}"
-        values[names["l"]] = f"{entry['l']:g}"
-        values[names["units"]] = str(entry["units"])
-    return values
+def devices(sizes):
+    """Expanded sizes of a candidate as the devices of a sized design."""
+    return {
+        name: sized.Device(name, entry["model"], entry["w"], entry["l"], entry["units"], 1, entry["stack"])
+        for name, entry in sizes.items()
+    }
 
 
 class Decks:
@@ -80,59 +77,70 @@ class Decks:
     the models and the netlist: sweeps, windows and the paths of the devices it reads.
     """
 
-    def __init__(self, circuit, sized_path, context):
+    def __init__(self, circuit, context):
         self.circuit = Path(circuit)
-        self.sized_path = Path(sized_path)
         self.context = dict(context)
-        self.block_name = f"{self.circuit.name}_parameters.spice"
-        self.written = set()
+        self.kit = None
+        self.folders = set()
         for name in TEMPLATES:
             if not (self.circuit / name).is_file():
                 raise DeckError(f"{self.circuit}: no template {name}")
         self.templates = environment(self.circuit)
 
-    def block(self, literal=False):
-        """The block netlist, parametric for a session or with literal sizes for a batch run."""
-        return netlist.render(self.circuit / "block.sp.j2", self.sized_path, parameters=not literal)
+    def library(self, corner):
+        """The kit's models at a corner, read on first use and kept."""
+        check_corners([corner])
+        if self.kit is None:
+            self.kit = kit.Kit(models())
+        return self.kit.section(corner)
 
-    def corner(self, corner, block):
+    def corner(self, corner, block, library):
         check_corners([corner])
         text = self.templates.get_template("fitness.sp.j2").render(
-            self.context, corner=corner, models=models(), block=block, limits=LIMITS
+            self.context, corner=corner, library=library, block=block, limits=LIMITS
         )
         if LIMITS not in text:
             raise DeckError(f"{self.circuit / 'fitness.sp.j2'} does not set the iteration limits {{{{ limits }}}}")
         return text
 
-    def measure(self, changes=(), session=True):
-        """Commands that apply a candidate in a session and print its raw figures."""
-        return self.templates.get_template("measure.j2").render(self.context, session=session, changes=list(changes))
+    def measure(self):
+        """Commands that print the raw figures of the circuit loaded."""
+        return self.templates.get_template("measure.j2").render(self.context)
 
-    def write_session(self, folder, corner):
-        """A worker's folder with the parametric block and the deck of one corner; returns the deck."""
+    def write_candidate(self, folder, corner, sizes):
+        """A worker's deck of one candidate at one corner, with literal sizes and the kit's primitives
+        cut to their bins; returns the deck, which replaces the one the corner's session last loaded."""
         folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        # Write the block once in each folder, before the first session there loads it, so that a
-        # block left by an earlier run of another design is replaced and a later session of this run
-        # never reads a file that is being written.
-        block = folder / self.block_name
-        if folder.resolve() not in self.written:
-            block.write_text(self.block())
-            self.written.add(folder.resolve())
-        deck = folder / f"{corner}.sp"
-        deck.write_text(self.corner(corner, self.block_name))
-        return deck
+        if folder.resolve() not in self.folders:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            self.folders.add(folder.resolve())
+        cut = kit.Cut(self.library(corner))
+        block = netlist.render_devices(self.circuit / "block.sp.j2", devices(sizes), "the sizes of a candidate")
+        names = {"block": f"{corner}.block.spice", "models": f"{corner}.models.spice", "deck": f"{corner}.sp"}
+        texts = {
+            "block": cut.netlist(block, names["block"]),
+            "deck": cut.netlist(self.corner(corner, names["block"], f".include {names['models']}"), names["deck"]),
+        }
+        texts["models"] = cut.models()
+
+        # ext4 flushes a file that is cut short and written again, which takes milliseconds, so
+        # each file is removed and written anew.
+        for part in ("block", "models", "deck"):
+            (folder / names[part]).unlink(missing_ok=True)
+            (folder / names[part]).write_text(texts[part])
+        return folder / names["deck"]
 
     def write_batch(self, folder, corner, sized_path, name):
-        """A deck that sizes the block from its own sized design and measures it in one batch run."""
+        """A deck on the whole model library that sizes the block from its own sized design and
+        measures it in one batch run."""
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         block = folder / f"{name}.block.spice"
         block.write_text(netlist.render(self.circuit / "block.sp.j2", sized_path))
-        text = self.corner(corner, block.name).removesuffix(".end\n")
-        text += ".control\n" + self.measure(session=False) + "quit\n.endc\n.end\n"
+        text = self.corner(corner, block.name, f".lib {models()} {corner}").removesuffix(".end\n")
+        text += ".control\n" + self.measure() + "quit\n.endc\n.end\n"
         deck = folder / f"{name}.sp"
         deck.write_text(text)
         return deck

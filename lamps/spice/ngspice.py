@@ -1,4 +1,4 @@
-"""ngspice 45 in pipe mode: one process keeps a corner's models and takes candidates."""
+"""ngspice 45 in pipe mode: one process per corner, which loads the deck of each candidate in turn."""
 
 import math
 import os
@@ -65,7 +65,7 @@ def parse(lines, stage="session"):
 
 
 class Session:
-    """One ngspice process in pipe mode that has loaded one deck."""
+    """One ngspice process in pipe mode that loads its deck, and again each time the deck is rewritten."""
 
     def __init__(self, deck, executable="ngspice"):
         self.deck = Path(deck)
@@ -97,7 +97,20 @@ class Session:
             start_new_session=True,
         )
         self.buffer = b""
-        lines = self.send(f"source {self.deck.name}")
+        return self.load(first=True)
+
+    def load(self, first=False):
+        """Source the deck again, in place of the circuit the session holds; a fault closes the session.
+
+        The deck is read afresh, so that no state of an earlier circuit reaches the next one.
+        """
+        if not self.alive:
+            raise SessionError("session", "the session is not running")
+        if not self.deck.is_file():
+            self.close()
+            raise SessionError("session", f"no deck {self.deck}")
+        commands = f"source {self.deck.name}" if first else f"destroy all\nremcirc\nsource {self.deck.name}"
+        lines = self.send(commands)
         self.load_cpu, self.reply_cpu = self.reply_cpu, None
         try:
             parse(lines)

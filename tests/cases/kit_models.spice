@@ -1,0 +1,13 @@
+* Two bins in length of one primitive, and a capacitor without bins
+.subckt test_fet d g s b mult=1
+.param l=1 w=1 nf=1
+Mtest d g s b test_model l={l} w={w} nf={nf}
+.model test_model.1 nmos level=54 lmin=1E-6 lmax=2E-6 wmin=1E-6
++ wmax=1E-5 version=4.5
+.model test_model.2 nmos level=54 lmin=2E-6 lmax=4E-6 wmin=1E-6
++ wmax=1E-5 version=4.5
+.ends test_fet
+
+.subckt test_cap c0 c1 w=1 l=1
+c1 c0 c1 c={w*l*1e-15}
+.ends test_cap

@@ -1,0 +1,2 @@
+* Parameters of the test library
+.param sw_test = 0
