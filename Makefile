@@ -49,9 +49,9 @@ WORKERS ?=
 space-yield: venv
 	$(RUN) -m lamps space-yield --candidates 200 --seed $(SEED) $(if $(WORKERS),--workers $(WORKERS))
 
-# Kept sessions against a fresh ngspice -b per candidate and corner, not a test
+# Kept sessions, their analyses alone and a fresh ngspice -b per candidate and corner, not a test
 bench-fitness: venv
-	$(RUN) -m lamps bench-fitness
+	$(RUN) -m lamps bench-fitness $(if $(WORKERS),--workers $(WORKERS))
 
 # Each optimiser's own CPU time per evaluation against one simulation measured in the same run, not a test
 bench-optim: venv
