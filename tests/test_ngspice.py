@@ -195,6 +195,16 @@ def test_batch_reads_the_figures(divider):
     assert ngspice.batch(divider) == {"out_v": [0.5]}
 
 
+def test_batch_charges_an_error_to_the_stage_that_printed_it(cases, tmp_path):
+    (tmp_path / ".spiceinit").write_text(deck.SPICEINIT)
+    text = (cases / "no_operating_point.sp").read_text().replace("{{ limits }}", deck.LIMITS).removesuffix(".end\n")
+    path = tmp_path / "no_operating_point.sp"
+    path.write_text(text + ".control\necho LAMPS STAGE op\nop\necho LAMPS STAGE tc\nquit\n.endc\n.end\n")
+    with pytest.raises(SessionError, match="operating point could not be simulated") as caught:
+        ngspice.batch(path)
+    assert caught.value.stage == "op"
+
+
 def test_batch_refuses_a_nonzero_exit(divider):
     text = divider.read_text().removesuffix(".end\n")
     divider.write_text(text + f".control\n{MEASURE}\nquit 3\n.endc\n.end\n")

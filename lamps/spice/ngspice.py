@@ -238,10 +238,14 @@ def kill(process):
 def batch(deck, executable="ngspice", timeout=TIMEOUT):
     """One run of ngspice -b on a deck with its own control block; returns the figures."""
     deck = Path(deck)
-    if shutil.which(executable) is None:
-        raise SessionError("session", f"{executable} is not on PATH")
+    for program in ("stdbuf", executable):
+        if shutil.which(program) is None:
+            raise SessionError("session", f"{program} is not on PATH")
+
+    # ngspice -b buffers its output in blocks and its errors not at all, so that an error comes
+    # out ahead of the stage markers echoed before it. stdbuf keeps the output to whole lines.
     process = subprocess.Popen(
-        [executable, "-b", deck.name],
+        ["stdbuf", "-oL", executable, "-b", deck.name],
         cwd=deck.parent,
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
