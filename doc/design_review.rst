@@ -39,8 +39,8 @@ covers the finding, or says that the part is not built yet.
      - ``tests/test_space.py`` shows that ``lamps.design.space`` refuses a series count as a variable, in
        both forms, and that every variable of ``circuits/ueno_vref/space.toml`` sizes only widths,
        lengths and parallel counts. ``tests/test_fitness.py`` scores two vectors that differ only in
-       KN, and two that differ only in M35, through ``alterparam`` in a kept session, and finds the
-       core current changed by more than 1 % each time.
+       KN, and two that differ only in M35, in a kept session, and finds the core current changed
+       by more than 1 % each time.
    * - R4
      - ``m=k`` without ``mult=k`` gives k parallel units the mismatch of one.
      - medium

@@ -20,7 +20,8 @@ The package has one part for each step of that flow, and a part for each block.
      - the design space (``space``), the sized design (``sized``), the netlist renderer
        (``netlist``) and the area model (``area``)
    * - ``lamps.spice``
-     - the decks of the fitness (``deck``) and the kept ngspice sessions (``ngspice``)
+     - the decks of the fitness (``deck``), the models of the kit cut to the bins of a deck
+       (``kit``) and the kept ngspice sessions (``ngspice``)
    * - ``lamps.fitness``
      - the workers (``pool``), the fitness configuration (``config``), the score (``score``), the
        block registry (``block``), the report of ``lamps score`` and the session benchmark
@@ -55,18 +56,64 @@ refused in the middle of a run. ``values_of`` refuses a sized design whose ruled
 with the rule. The one rule of ``ueno_vref`` sets the length of MR1 and is given in
 ``doc/ueno_vref.rst``.
 
-The sizes reach the simulator as subcircuit parameters. ``lamps.spice.deck`` renders, with Jinja2, a
-parametric netlist of the block from ``block.sp.j2``, a corner deck from ``fitness.sp.j2`` and the
-commands of one candidate from ``measure.j2``. The corner deck loads the models of one corner from
-``libs.tech/combined/sky130.lib.spice`` of the sky130A kit and holds the same supply and loads as
-the benches of signoff.
+The sizes reach the simulator as literal values in a deck of their own. For each candidate and
+corner, ``lamps.spice.deck`` renders with Jinja2 the netlist of the block from ``block.sp.j2``, the
+corner deck from ``fitness.sp.j2`` and the measurement from ``measure.j2``. The corner deck holds the
+same supply and loads as the benches of signoff, and takes the models of its corner from
+``libs.tech/combined/sky130.lib.spice`` of the sky130A kit, cut to what the deck uses.
+
+Decks of a candidate
+--------------------
+
+Each transistor of the kit, ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, is a
+subcircuit that holds 48 model cards, one bin each for a range of L and W, and ngspice copies every
+card into every instance. The deck of ``ueno_vref`` has 84 transistors, 83 in the block and the load
+on IBIAS, so a deck on the whole library expands about 4000 model cards, and its discrete models
+under ``corners/`` make a load take about 4 s. ``lamps.spice.kit`` reads the corner's section of the
+library when the fitness starts and writes, with each deck, a file of models that holds only what
+the deck uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the corner's section
+     - In the deck
+   * - ``.param`` lines
+     - as they are
+   * - files under ``continuous/`` that define no subcircuit, the parameters of the corner and
+       ``models_global.spice``
+     - included in place from the kit
+   * - a transistor that the deck names
+     - its subcircuit, renamed after the bins kept, with the model cards of the bins that hold its
+       L and W
+   * - a primitive without bins, ``sky130_fd_pr__cap_mim_m3_1``
+     - its subcircuit as it is
+   * - the other subcircuits of the model files under ``continuous/``, and their model cards and
+       parameters outside any subcircuit
+     - left out
+   * - the legacy discrete models under ``corners/`` and ``rescap/``
+     - left out
+
+Each instance names its cut subcircuit, ``sky130_fd_pr__nfet_01v8__25_26`` for W = 2 um and L = 8 um,
+and instances with the same bins share one. A bin holds a size when the size lies within its range,
+either edge counted in to a relative 1e-9, and sizes lie on a 5 nm grid. A size on an edge thus
+keeps the bins on both sides in the kit's order, and ngspice picks between them by its own rule as
+it would among all 48. The cut copy goes in the worker's run folder with the deck, and the kit
+itself is only read. The fitness refuses to start, naming the file and the line where there is
+one, on a missing library or model file, a subcircuit without ``.ends``, and a bin card that lacks one of lmin, lmax, wmin
+and wmax or gives one that is not a number. A size that no bin holds fails its candidate with the
+reason in ``fitness.log``, and the design space already keeps every size inside the bins.
 
 Corner sessions
 ---------------
 
 A session (``lamps.spice.ngspice``) is one ngspice 45 process in pipe mode, ``ngspice -p``, with one
-thread. It sources its corner deck once, which loads the models, and then takes candidates. For each
-candidate it receives the changed parameters by ``alterparam``, a ``reset``, and the measurement.
+thread, kept for one corner. For each candidate the worker writes the candidate's deck over the
+last one in its run folder, and the session drops the circuit it holds with ``destroy all`` and
+``remcirc``, sources the new deck, and runs the measurement. Each deck is read afresh, so the
+figures of a candidate do not depend on the candidates that the session ran before it, and a run
+resumed in fresh sessions scores as an unbroken one. The load of a deck and the measurement are two
+replies, so that the CPU of each is read apart.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +160,8 @@ reply took 39.9 s, and with the iteration limits cut to one the hand-sized desig
 ngspice error, and it scores as failed at the stage where the error was printed.
 
 A session that prints an error, ends, or hangs is closed, and the candidate it was running scores
-as failed with the reason in ``fitness.log``. The next candidate of that worker starts a new
+as failed with the reason in ``fitness.log``. A deck that does not load fails its candidate the
+same way. The next candidate of that worker starts a new
 session. A hung process is caught by a time-out on silence alone, with no part in deciding a
 candidate.
 
@@ -123,7 +171,7 @@ candidate.
    * - Bound
      - Value
    * - Time-out
-     - 300 s without a new line of output, at the model load and at each candidate
+     - 300 s without a new line of output, at each load of a deck and at each measurement
    * - Reply
      - 20000 lines
    * - Quit
@@ -131,10 +179,10 @@ candidate.
 
 A candidate that hits the time-out runs once more in a fresh session, and fails only if it hits it
 again. Each firing is written to ``fitness.log`` and counted, and ``lamps score`` and ``make
-bench-fitness`` print the count. ``make bench-fitness`` also prints the longest reply of a candidate
-at one corner and the longest silence within a reply, which set the time-out. In its run of 200
-candidates below the longest reply took 1.66 s and the longest silence 0.56 s, so the time-out lies
-about 180 times above the slowest candidate seen, and it fired 0 times.
+bench-fitness`` print the count. ``make bench-fitness`` also prints the longest reply at one corner,
+a load or a measurement, and the longest silence within a reply, which set the time-out. In its run
+below the longest reply took 2.61 s and the longest silence 0.45 s, so the time-out lies about 115
+times above the slowest reply seen, and it fired 0 times.
 
 Workers
 -------
@@ -143,8 +191,8 @@ Workers
 corners. Each worker is a thread with its own run folder, ``worker0`` and upwards, and runs one
 session at a time, and there are no more workers than cores. With at least as many workers as
 corners, each worker keeps the session of one corner and the workers of a corner take its candidates
-in turn. With fewer, the corners are dealt out among the workers. A model load is therefore paid
-once per session rather than once per candidate.
+in turn. With fewer, the corners are dealt out among the workers. A process therefore starts once
+per session, and a candidate pays for the load of its own deck alone.
 
 Figures and score
 -----------------
@@ -352,74 +400,88 @@ Checks against a second simulation
 and the worst RL at tt with the ``tc`` and ``line`` benches to 1 %. The benches step temperature by
 5 C rather than 15 C, and at commit 52ac0ed TC came out 0.65 % lower in the session (41.65 against
 41.92 ppm/C), while RL agreed to four digits. The same file scores a candidate in a session that
-was restarted after a kill and compares its figures with a batch run of the same deck to 1e-4.
-It also compares the supply current and the least gm/Id times UT of the region devices at tt,
+was restarted after a kill and finds the figures of a batch run of the same sizes on the whole
+model library, equal to the last digit. It also compares the supply current and the least gm/Id times UT of the region devices at tt,
 27 C and 1.8 V with the ``supply`` bench and the ``ic_`` figure of the same unit from the
 ``region`` bench. At commit 4cb99b7 the supply current agreed to 2.2e-10 (0.76332436147 against
 0.76332436130 uA) and gm/Id times UT of Mn1 to 3.0e-8 (0.52688258732 against 0.52688257129). The
 test shows that its comparison fails on each figure doubled, halved, inverted and negated.
 
+Two more tests of that file hold the decks of candidates to exact equality of every printed number.
+One runs candidates A, B and A in one session at tt, and A once more in a fresh session, and finds
+A's prints the same all three times. The other runs the hand-sized design and three of the first
+eight uniform draws of seed 1 at the five corners and compares their prints with those that the
+``alterparam`` and ``reset`` sessions of commit 8e8398f gave, kept in
+``tests/cases/fitness_alterparam_prints.json``. All prints are equal, and the draw that fails
+stops at the same stage as before at each corner.
+``tests/test_kit.py`` holds the choice of bins at sizes on an edge and one grid step to either side
+of it, in L and in W, for both transistors, and the refusal of a missing or garbled model file.
+
 Benchmark
 ---------
 
-``make bench-fitness`` scores the same candidates at the five corners, once through kept sessions
-and once through a fresh ``ngspice -b`` for each candidate and corner. CPU time is that of the
-ngspice processes, model loads included. It is a benchmark, not a test.
-
-On a machine with 8 cores and 8 workers the two routes gave the following, at commit 52ac0ed with
-its default of 50 candidates of seed 1, and at commit 2552571 with 200 candidates of seed 11
-(``lamps bench-fitness --candidates 200 --seed 11``, on a tree that differed from the commit in
-``doc/`` alone).
+``make bench-fitness`` scores the same candidates at the five corners through kept sessions and
+through a fresh ``ngspice -b`` for each candidate and corner on the whole model library, and prints
+the CPU per simulation, one candidate at one corner, of three routes. It is a benchmark, not a test.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Route
+   * - Route
+     - CPU counted
+   * - kept sessions
+     - every ngspice process of the sessions from its start to its end, the loads of the decks
+       included, read by ``getrusage`` for the children of lamps
+   * - analyses alone
+     - the replies to the measurement, each read from ``/proc`` before and after the reply, so that
+       the loads of the decks, each a reply of its own, are not in it
+   * - fresh ``ngspice -b``
+     - every batch process, read by ``getrusage``
+
+It also prints the CPU that the workers spent writing the decks, and the largest relative
+difference of any figure between the kept sessions and the fresh runs at each corner, with the
+count of corners that the two judged differently, at another stage included.
+
+At commit 2b7b13f we ran ``make bench-fitness WORKERS=3``, 50 uniform candidates of seed 1 with 3
+workers. The 8 cores of the machine were shared with other jobs at a load average near 10, so the
+CPU of a simulation lies above that of an idle machine, and the ratios are taken within the one
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
      - Simulations
      - CPU (s)
+     - CPU per simulation (s)
      - Wall (s)
-     - Simulations per CPU second
-   * - 52ac0ed
-     - kept sessions
+   * - kept sessions
      - 250
-     - 160.0
-     - 29.5
-     - 1.562
-   * - 52ac0ed
-     - fresh ``ngspice -b``
+     - 162.4
+     - 0.650
+     - 74.6
+   * - analyses alone
      - 250
-     - 820.0
-     - 105.1
-     - 0.305
-   * - 2552571
-     - kept sessions
-     - 1000
-     - 959.0
-     - 201.7
-     - 1.043
-   * - 2552571
-     - fresh ``ngspice -b``
-     - 1000
-     - 4908.2
-     - 620.6
-     - 0.204
+     - 145.2
+     - 0.581
+     -
+   * - fresh ``ngspice -b``
+     - 250
+     - 1254.5
+     - 5.018
+     - 490.4
 
-The ratio is 5.12 in both runs. At 52ac0ed both routes gave the same figures to the printed
-digits, and 46 of the 50 random candidates failed, most of them with the core current outside its
-window at the operating point. At 2552571 both routes judged every corner alike, 181 of the 200
-candidates failed, and the largest relative difference of VREF, TC, RL and supply current between
-the routes was 3.5e-3.
+The kept sessions took 1.119 times the CPU of their analyses alone, against a target of at most
+1.25, and 1.126 times with the 1.1 s that the workers spent writing decks. The 250 loads took
+0.065 s each in 18 sessions, 13 of them started after a candidate had failed in the one before.
+7 of the 50 candidates failed, the two routes judged every corner alike, and the figures of the
+kept sessions equalled those of the fresh runs at all five corners, a largest relative difference
+of 0.
 
-The plan expects kept sessions to give at least 10 times the simulations per CPU second of fresh
-runs, and this is not met. ``reset`` expands the 78 kit instances of the block again, and each
-carries the binned model cards of its subcircuit, about 5300 lines, so a candidate pays much of a
-model load again. The row ``lamps:fitness:score`` stays open in ``signoff/pending`` with its best
-figure. Two earlier forms of the workers, one shared task queue that ran every stage for every
-candidate, and stages skipped after the core current left its window, were measured on trees that
-were never committed, and so were the KLU solver in place of Sparse 1.3, which was not adopted
-because the analyses ran slower with it. No committed run reproduces those figures, so they are
-not given here.
+The fresh runs took 7.72 times the CPU of the kept sessions. The plan asks for 10 times, which no
+route that runs these analyses can give, since a fresh run costs 8.6 times the analyses alone.
+The KLU solver in place of Sparse 1.3 was tried on a tree that was never committed and not
+adopted, because the analyses ran slower with it.
 
 Optimisers
 ----------
@@ -832,8 +894,8 @@ evaluations, with the objective's time taken off, and sets it against the CPU of
 at one corner measured in the same run. That cost is the ngspice CPU of the replies to the
 hand-sized design and 10 uniform random vectors of seed 1 at the five corners through kept
 sessions, over the 55 corner simulations. Each session reads its process's CPU from ``/proc``
-before and after each reply, so the model loads are not in it, nor the loads again after a
-session that failed. ``tests/test_ngspice.py`` holds the load and the replies of one session to
+before and after each reply, so the loads of the decks are not in it. At the two commits below a
+reply also held the ``alterparam`` and ``reset`` of its candidate. ``tests/test_ngspice.py`` holds the load and the replies of one session to
 the CPU that the kernel gives for the process once it has ended.
 
 At commit f27e3c4, with 3 cores for the fitness, one simulation took 1.018 s of CPU, and 6 of the

@@ -73,10 +73,10 @@ Table 3 of the reference thesis, and sets the length of MR1 by a rule from the c
 rule for MR1 below). KP and KN step Mp1, Mq1 and Mn2 by two units, and M35 and M46 are even unit
 counts. Series counts, the pair's unit count, MR1's width and the start-up branch are constants, but
 for Ms3, whose two units take Wn and Ln of Mn1's unit, so that its threshold follows Mn1.
-``lamps.design.space`` refuses a variable that would size a series count, since ``alterparam``
-cannot change the number of instances. The bounds keep every unit inside the model bins and the
-stack units at W of 1 um or more, and Cc at 10 to 20 um a side, so that the largest candidate, with
-Ck, fits the 30000 um2 of the area row in the area model (``tests/test_area.py``). The findings R11
+``lamps.design.space`` refuses a variable that would size a series count, so that the topology
+stays the same over a run (R3). The bounds keep every unit inside the model bins and the stack
+units at W of 1 um or more, and Cc at 10 to 20 um a side, so that the largest candidate, with Ck,
+fits the 30000 um2 of the area row in the area model (``tests/test_area.py``). The findings R11
 to R23 and the cases S1 and S2 named below are those of ``doc/design_review.rst``.
 
 The cell ``ueno_vref_stack`` holds the 29 stack units in one point-symmetric interdigitated row,

@@ -29,7 +29,7 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `make stability` | the loop gain of the reference at `pgate` by Tian's method at every corner, temperature and supply; fails below 45 degrees of phase margin |
 | `make region` | the saturation margin of every device at 1.4 V at every corner and on mismatch samples, through `signoff sim`; fails where a device falls below vdsat |
 | `make score` | `lamps score` on the hand-sized design |
-| `make bench-fitness` | the benchmark of kept ngspice sessions against a fresh `ngspice -b` per candidate and corner, not a test |
+| `make bench-fitness` | the CPU per simulation of kept ngspice sessions, of their analyses alone and of a fresh `ngspice -b` per candidate and corner, not a test (`WORKERS=3` sets the workers) |
 | `make bench-optim` | the optimisers' own CPU time per evaluation against one simulation measured in the same run, not a test |
 | `make compare` | the six optimisers at their defaults on the fitness at tt, three seeds of 300 simulations each, and the one of least median best score; outside CI |
 | `make known-minima` | every optimiser on every known-minimum case, the peers' cases that `make test` leaves out included, and the table of the runs; outside CI |
