@@ -1,4 +1,4 @@
-"""Corner decks and candidate commands of the fitness, rendered by Jinja2."""
+"""Decks of the fitness, one for each candidate and corner, and the measurement, rendered by Jinja2."""
 
 import os
 from pathlib import Path
