@@ -35,7 +35,7 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `make size-short` | the short sizing run of CI, in `build/size-short` |
 | `make adopt` | the winner of `runs/size` over the sized design, with its views and the patch of `mn4_w_halved` |
 | `make score` | `lamps score` on the sized design |
-| `make bench-fitness` | the benchmark of kept ngspice sessions against a fresh `ngspice -b` per candidate and corner, not a test |
+| `make bench-fitness` | the CPU per simulation of kept ngspice sessions, of their analyses alone and of a fresh `ngspice -b` per candidate and corner, not a test (`WORKERS=3` sets the workers) |
 | `make bench-optim` | the optimisers' own CPU time per evaluation against one simulation measured in the same run, not a test |
 | `make compare` | the six optimisers at their defaults on the fitness at tt, three seeds of 300 simulations each, and the one of least median best score; outside CI |
 | `make known-minima` | every optimiser on every known-minimum case, the peers' cases that `make test` leaves out included, and the table of the runs; outside CI |
