@@ -62,7 +62,8 @@ def stub(monkeypatch):
 
 
 def searched(folder, budget=300, lines=None):
-    return size.search(CIRCUIT, "ga", 3, budget, ["tt"], 1, folder, say=(lines.append if lines is not None else lambda line: None))
+    return size.search(CIRCUIT, "ga", 3, budget, ["tt"], 1, folder,
+                       say=(lines.append if lines is not None else lambda line: None))[:2]
 
 
 def test_resumed_run_equals_the_unbroken_one(stub, tmp_path):
