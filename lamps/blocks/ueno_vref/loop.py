@@ -53,6 +53,10 @@ class LoopError(ValueError):
     pass
 
 
+class LoopRefusal(LoopError):
+    """The loop was simulated and read, and what it shows leaves no margin to judge."""
+
+
 # Netlist split
 
 def cards(lines, start):
@@ -302,9 +306,9 @@ def margins(frequency, loop):
     falls = [(index, fraction) for index, fraction in crossings(gain, 0) if gain[index] > 0]
     if not falls:
         where = "below" if gain[0] <= 0 else "above"
-        raise LoopError(f"|T| never falls through 1: it is {where} unity from {frequency[0]:g} to {frequency[-1]:g} Hz")
+        raise LoopRefusal(f"|T| never falls through 1: it is {where} unity from {frequency[0]:g} to {frequency[-1]:g} Hz")
     if gain[-1] >= 0:
-        raise LoopError(f"|T| is still {gain[-1]:.2f} dB at {frequency[-1]:g} Hz")
+        raise LoopRefusal(f"|T| is still {gain[-1]:.2f} dB at {frequency[-1]:g} Hz")
     candidates = [(180 + between(phase, index, fraction), 10 ** between(logf, index, fraction))
                   for index, fraction in falls]
     pm_deg, crossover_hz = min(candidates)
@@ -371,14 +375,17 @@ class Point:
 
 @dataclass
 class Result:
+    """error says why a point could not be simulated or read, refused why its loop has no margin to judge."""
+
     point: Point
     im_ratio: float | None = None
     margins: Margins | None = None
     error: str | None = None
+    refused: str | None = None
 
     @property
     def passed(self):
-        return self.error is None and self.margins.pm_deg >= LEAST_MARGIN_DEG
+        return self.error is None and self.refused is None and self.margins.pm_deg >= LEAST_MARGIN_DEG
 
 
 def write_run(folder, header, probe, init=True):
@@ -404,7 +411,7 @@ def simulate(deck_path):
         raise LoopError(f"the deck printed im_ratio {len(ratios)} times, not once")
     low, high = CORE_WINDOW
     if not low <= ratios[0] <= high:
-        raise LoopError(f"im_ratio = {ratios[0]:.3g} at the operating point lies outside {low:g} to {high:g}: not the design state")
+        raise LoopRefusal(f"im_ratio = {ratios[0]:.3g} at the operating point lies outside {low:g} to {high:g}: not the design state")
     folder = Path(deck_path).parent
     frequency, loop = loop_gain(read_run(folder / RUNS[0]), read_run(folder / RUNS[1]))
     return ratios[0], margins(frequency, loop)
@@ -420,7 +427,9 @@ def run_point(point, probe, folder):
     result = Result(point)
     try:
         result.im_ratio, result.margins = simulate(write_run(Path(folder) / point.name, header(point), probe))
-        result.error = refusal(result.margins)
+        result.refused = refusal(result.margins)
+    except LoopRefusal as reason:
+        result.refused = str(reason)
     except (LoopError, ngspice.SessionError, deck.DeckError, OSError) as error:
         result.error = str(error)
     return result
@@ -428,7 +437,8 @@ def run_point(point, probe, folder):
 
 def worst(results):
     """The result with the least phase margin among those that have one, or None."""
-    judged = [result for result in results if result.margins is not None and result.error is None]
+    judged = [result for result in results
+              if result.margins is not None and result.error is None and result.refused is None]
     return min(judged, key=lambda result: result.margins.pm_deg, default=None)
 
 
@@ -446,13 +456,13 @@ def table(results):
             number(figures and figures.crossover_hz, "{:.4g}"),
             number(figures and figures.pm_deg, "{:.1f}"),
             number(figures and figures.gm_db, "{:.1f}"),
-            result.error or ("" if result.passed else f"below {LEAST_MARGIN_DEG} degrees"),
+            result.error or result.refused or ("" if result.passed else f"below {LEAST_MARGIN_DEG} degrees"),
         ])
     return text_table(rows, note=True)
 
 
-def sweep(netlist, corners, temperatures, supplies, jobs, folder):
-    """Every combination, at most jobs ngspice at once; prints the table and returns the exit code."""
+def run_points(netlist, corners, temperatures, supplies, jobs, folder):
+    """The result of every combination, at most jobs ngspice at once, each point in its folder under folder."""
     deck.check_corners(corners)
     if jobs < 1:
         raise LoopError(f"--jobs {jobs} runs nothing")
@@ -462,12 +472,16 @@ def sweep(netlist, corners, temperatures, supplies, jobs, folder):
     probe, _ = split(netlist.read_text())
     points = [Point(*values) for values in itertools.product(corners, temperatures, supplies)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda point: run_point(point, probe, folder), points))
+        return list(pool.map(lambda point: run_point(point, probe, folder), points))
 
+
+def sweep(netlist, corners, temperatures, supplies, jobs, folder):
+    """Every combination; prints the table and returns the exit code."""
+    results = run_points(netlist, corners, temperatures, supplies, jobs, folder)
     print(table(results))
     print()
     least = worst(results)
-    failed = [result for result in results if result.error is not None]
+    failed = [result for result in results if result.error is not None or result.refused is not None]
     if least is not None:
         point = least.point
         print(f"worst phase margin {least.margins.pm_deg:.1f} degrees at {point.corner}, "

@@ -11,10 +11,11 @@ from pathlib import Path
 from ...spice.deck import CORNERS
 from ...tables import table
 
+ROOT = Path(__file__).resolve().parents[3]
 CONFIG = "signoff/ueno_vref.toml"
 BENCH = "region"
 DECK = Path("benches/region.sp")
-RUNS = Path("build/signoff/ueno_vref.sim.region/spec/region")
+FOLDER = Path("build/signoff/ueno_vref.sim.region")
 TEMPERATURES = (-40, 125)
 SUPPLY = 1.4
 SAMPLES = 40
@@ -53,14 +54,15 @@ class Condition:
     corner: str
     temperature: float
     samples: int = 0
+    supply: float = SUPPLY
 
     @property
     def name(self):
-        text = f"{self.corner}, {self.temperature:g} C, {SUPPLY:g} V"
+        text = f"{self.corner}, {self.temperature:g} C, {self.supply:g} V"
         return text + (f", {self.samples} samples" if self.samples else "")
 
     def arguments(self):
-        words = ["--corner", self.corner, "--at", f"vdd={SUPPLY:g}", "--at", f"temp={self.temperature:g}"]
+        words = ["--corner", self.corner, "--at", f"vdd={self.supply:g}", "--at", f"temp={self.temperature:g}"]
         return words + (["--samples", str(self.samples)] if self.samples else [])
 
 
@@ -94,6 +96,17 @@ class Run:
     im_ratio: float
     least: tuple
     least_outside_stack: tuple
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """The runs of one condition, the one of least margin with and without the stack, and the verdict."""
+
+    condition: Condition
+    runs: list
+    worst: Run
+    outside: Run
+    held: bool
 
 
 def conditions():
@@ -227,49 +240,64 @@ def judge(runs):
     return worst, worst.least[0] >= LEAST_MARGIN_MV
 
 
-def simulate(condition, units):
+def simulate(condition, units, views=None, folder=FOLDER, jobs=None):
+    """The runs of one condition, by signoff sim on the schematic in views (default: the configuration's)."""
     if shutil.which("signoff") is None:
         raise RegionError("signoff is not on PATH")
-    if RUNS.exists():
-        shutil.rmtree(RUNS)
-    done = subprocess.run(
-        ["signoff", "sim", CONFIG, BENCH, "--schematic", *condition.arguments()],
-        capture_output=True, text=True,
-    )
+    folder = Path(folder)
+    runs = folder / "spec" / BENCH
+    if runs.exists():
+        shutil.rmtree(runs)
+    command = ["signoff", "sim", CONFIG, BENCH, "--schematic", *condition.arguments(), "--out", str(folder)]
+    if views is not None:
+        command += ["-D", f"views={views}"]
+    if jobs is not None:
+        command += ["-j", str(jobs)]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         raise RegionError(f"{condition.name}: signoff sim exited {done.returncode}: {' | '.join(tail)}")
-    return read_runs(RUNS, max(condition.samples, 1), units)
+    return read_runs(ROOT / runs, max(condition.samples, 1), units)
 
 
-def main():
+def survey(chosen, views=None, folder=FOLDER, jobs=None):
+    """The outcome of each condition in turn; raises RegionError on the first that cannot be read."""
+    units = bench_units(ROOT / DECK)
+    outcomes = []
+    for condition in chosen:
+        runs = simulate(condition, units, views, folder, jobs)
+        worst, held = judge(runs)
+        outside = min(runs, key=lambda run: (run.least_outside_stack[0], run.where))
+        outcomes.append(Outcome(condition, runs, worst, outside, held))
+    return outcomes
+
+
+def lowest(outcomes):
+    """The outcome of least saturation margin; of equal ones, the first."""
+    if not outcomes:
+        raise RegionError("no condition to judge")
+    return min(outcomes, key=lambda outcome: outcome.worst.least[0])
+
+
+def main(views=None, folder=FOLDER, jobs=None):
     rows = [("condition", "runs", "im_ratio", "least_mV", "device", "outside_stack_mV", "device", "run")]
     try:
-        units = bench_units()
+        outcomes = survey(conditions(), views, folder, jobs)
     except RegionError as error:
         print(f"region: {error}", file=sys.stderr)
         return 1
-    passed = True
-    worst_all = None
-    for condition in conditions():
-        try:
-            runs = simulate(condition, units)
-        except RegionError as error:
-            print(f"region: {error}", file=sys.stderr)
-            return 1
-        worst, held = judge(runs)
-        passed &= held
-        outside = min(runs, key=lambda run: (run.least_outside_stack[0], run.where))
-        ratios = [run.im_ratio for run in runs]
+    for outcome in outcomes:
+        worst, outside = outcome.worst, outcome.outside
+        ratios = [run.im_ratio for run in outcome.runs]
         rows.append((
-            condition.name, str(len(runs)), f"{min(ratios):.3f} to {max(ratios):.3f}",
+            outcome.condition.name, str(len(outcome.runs)), f"{min(ratios):.3f} to {max(ratios):.3f}",
             f"{worst.least[0]:.1f}", worst.least[1], f"{outside.least_outside_stack[0]:.1f}",
             outside.least_outside_stack[1], worst.where,
         ))
-        if worst_all is None or worst.least[0] < worst_all[1].least[0]:
-            worst_all = (condition, worst)
     print(table(rows))
-    condition, worst = worst_all
-    print(f"least saturation margin {worst.least[0]:.1f} mV of {worst.least[1]} at {condition.name} ({worst.where})")
+    found = lowest(outcomes)
+    print(f"least saturation margin {found.worst.least[0]:.1f} mV of {found.worst.least[1]} "
+          f"at {found.condition.name} ({found.worst.where})")
+    passed = all(outcome.held for outcome in outcomes)
     print("every saturated unit past vdsat" if passed else f"a margin is below {LEAST_MARGIN_MV:g} mV")
     return 0 if passed else 1
