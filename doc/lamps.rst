@@ -27,13 +27,15 @@ The package has one part for each step of that flow, and a part for each block.
    * - ``lamps.search``
      - the run interface (``run``), the GA, SA and PSO, and the optimiser benchmark
    * - ``lamps.blocks.ueno_vref``
-     - the figures of the reference from the session's prints, and its loop-gain and region checks
+     - the figures of the reference from the session's prints, its loop-gain and region checks, and
+       its finalist stage (``finalist``)
    * - ``lamps.layout``
      - the klayout.db generators
 
 No generic package imports a block. A block registers itself with ``lamps.fitness.block`` when
-``lamps.blocks`` is imported, giving its figure reader, the variables of its fitness templates and
-the columns of its corner table, and the fitness finds it by the name of its folder under
+``lamps.blocks`` is imported, giving its figure reader, the variables of its fitness templates, the
+columns of its corner table and, where it has one, its finalist stage, and the fitness finds it by
+the name of its folder under
 ``circuits/``. ``tests/test_packages.py`` reads the imports of every generic module and fails on
 one that reaches ``lamps.blocks``.
 
@@ -672,6 +674,68 @@ six iterations, so this ranks the first part of a run, not its end. At tt the ha
 scores 1.76 with a TC of 42.18 ppm/C (``lamps score --corners tt`` at commit 8a2403a), and every
 optimiser passed it within 300 simulations on every seed. ``make size``, which will run the default
 at all five corners, is not built yet.
+
+Finalists
+---------
+
+The fitness holds no transient, so the best score of a run may belong to a candidate that starts
+slowly or has little phase margin. The best five distinct candidates of a sizing run therefore go
+through the block's whole sign-off on the schematic, and the run takes the best of them that meets
+every row. For ``ueno_vref`` the stage is ``examine(sized_path, folder, point=False, jobs=3)`` in
+``lamps.blocks.ueno_vref.finalist``. The block registers it as ``finalist``, so that generic code
+calls ``block.finalist(sized_path, folder, point, jobs)``.
+
+``examine`` renders the candidate's netlist from ``block.sp.j2`` into ``views/`` under the folder
+and runs ``signoff sim`` on every bench of ``signoff/ueno_vref.toml`` with ``-D views=`` that
+folder. The configuration names the schematic of the block as ``$views/ueno_vref.spice``, with
+``build/views`` as the default, so ``signoff run`` reads the same files as before. The stage then
+takes the loop gain at pgate at every corner, temperature and supply, as ``make stability`` does,
+and runs the region check at its own conditions, as ``make region`` does, both on the candidate's
+netlist. Signoff judges every row, and we read its verdict rather than judge the row again. At most
+``jobs`` cores are used at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field of the examination
+     - Holds
+   * - ``rows``
+     - each row that signoff printed, with its name, whether it is met, whether it is a stretch row,
+       its worst value, where that value lies, and signoff's own line
+   * - ``left_out``
+     - the rows that were not run, each with the reason
+   * - ``loop``
+     - the number of points, the least phase margin with its point and crossover, and the points
+       whose loop leaves no margin to judge
+   * - ``region``
+     - the number of conditions, the least saturation margin with its device and condition, and
+       whether every saturated device is past vdsat
+   * - ``reasons``
+     - why the candidate loses, one sentence each
+   * - ``passed``
+     - true when there is no reason
+
+A row that signoff prints as missed, a phase margin below 45 degrees, a loop that leaves no margin
+to judge and a device below vdsat are findings. The candidate loses, and the reasons say why. A
+stretch row counts like any other here, since the run takes a finalist that meets every row.
+Anything that cannot be run or read raises ``FinalistError``, a ``ValueError``. That covers an exit
+code of signoff other than 0 and 1, an exit code of 1 with no binding row missed, a run line that
+reports a failed bench, a line that does not read, a row printed twice or not at all, a row that
+was not measured, output that ends before signoff's last line, and a loop point that was not
+simulated or read.
+
+With ``point``, everything runs at tt, 27 C and 1.8 V through ``--corner tt --samples 0 --at
+temp=27 --at vdd=1.8``, the region check included. The sample option leaves out every row with
+mismatch samples, and the corner and conditions of every other row are replaced, so that only the
+five rows with samples may be absent. The row ``area`` is a figure of the layout, which the
+schematic does not have, and is left out in both modes.
+
+On the hand-sized design, with three cores of a machine shared with other jobs, the one point took
+24 to 50 s in two runs, and the whole examination took 26 minutes, 24 of them in ``signoff sim``.
+It met all 16 rows, with a least phase margin of 55.7 degrees at sf, -40 C and 2.0 V and a least
+saturation margin of 30.0 mV for mn6 on the sf samples at -40 C and 1.4 V, the figures of
+``make stability`` and ``make region``. ``tests/test_finalist.py`` runs the one point in
+``make test``.
 
 Known minima
 ------------

@@ -1,4 +1,4 @@
-"""What each block lends the fitness: its figure reader, its template context and its report columns."""
+"""What each block lends the fitness: its figure reader, its template context, its report columns and its finalist stage."""
 
 from collections.abc import Callable
 from dataclasses import dataclass
@@ -13,13 +13,17 @@ class Block:
     figures reads the raw prints of one corner session with the fitness configuration and
     returns that corner's figures, raising Failed where it cannot. context gives the variables
     of the block's fitness and measure templates from its design space and configuration.
-    columns are the heading, figure and format of each column of the corner table.
+    columns are the heading, figure and format of each column of the corner table. finalist,
+    where the block has one, takes a sized design, a folder, whether to run at one point only and
+    the number of cores, runs the block's whole sign-off on the schematic and returns an
+    examination with passed and its reasons.
     """
 
     name: str
     figures: Callable
     context: Callable
     columns: tuple
+    finalist: Callable | None = None
 
 
 BLOCKS = {}

@@ -1,6 +1,6 @@
-"""ueno_vref as the fitness sees it, and its loop-gain and region checks."""
+"""ueno_vref as the fitness sees it, its loop-gain and region checks, and its finalist stage."""
 
 from ...fitness.block import Block, register
-from . import figures, rules  # rules registers its relation
+from . import figures, finalist, rules  # rules registers its relation
 
-BLOCK = register(Block("ueno_vref", figures.corner_figures, figures.context, figures.COLUMNS))
+BLOCK = register(Block("ueno_vref", figures.corner_figures, figures.context, figures.COLUMNS, finalist.examine))

@@ -45,7 +45,7 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `lamps/spice/` | the fitness decks and the kept ngspice sessions |
 | `lamps/fitness/` | the workers, the fitness configuration, the score, the block registry and the session benchmark |
 | `lamps/search/` | the own optimisers (GA, SA, PSO and PSO with an RBF surrogate), the peers from pymoo and optuna, the run interface they share and their benchmark |
-| `lamps/blocks/ueno_vref/` | the figures of the reference from the session's prints, the relation of its rule for MR1, and its loop-gain and region checks |
+| `lamps/blocks/ueno_vref/` | the figures of the reference from the session's prints, the relation of its rule for MR1, its loop-gain and region checks, and the finalist stage of a sizing run |
 | `lamps/layout/` | the device, row, ring, stack and test-row generators |
 | `circuits/ueno_vref/` | the design space, the sized design, the netlist templates of the block and the stack, and the fitness targets, deck and measure templates |
 | `benches/` | the benches that signoff runs, and in `hand/` the decks behind the hand calculation |
