@@ -107,7 +107,7 @@ pending:
 	@echo "signoff/pending:"
 	@awk '!/^#/ && NF' signoff/pending
 
-test: pytest stability region pending signoff
+test: pytest stability region size-short pending signoff
 
 clean:
 	rm -rf build
