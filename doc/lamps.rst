@@ -753,14 +753,17 @@ by its record in the journal, so a resumed run gives the same scores as an unbro
 line cut short by a stop is dropped and its batch run again, and a journal of other settings or
 digests is refused, with the setting that differs named.
 
-The fitness holds no transient, so the search can rank first a candidate that starts slowly or has
-little phase margin. The best five distinct designs that worked at every corner are therefore the
-finalists. Each runs through every bench of ``signoff/ueno_vref.toml`` on the schematic with
-``signoff sim --schematic``, at every corner and condition of every row, and through the loop-gain
-and region checks. signoff judges each row. The winner is the finalist of least score that meets
-every row and both checks, and a finalist that misses one row loses whatever its score. A bench
-result that is missing or cannot be read stops the stage, and the run then names no winner and
-exits with an error.
+Two searches of seed 1 wrote the same 2000 scores. The first ran at commit 63ccdba, on the route
+of ``alterparam`` and ``reset`` that the decks of a candidate replaced, and was stopped after its
+first batch and continued with five workers in place of four. The second ran unbroken at commit
+98b8f8e on the decks of a candidate. Their journals agree in every entry but the header, whose
+digest of the fitness templates differs.
+
+The best five distinct designs that worked at every corner are the finalists, and each goes
+through the stage of the next section, at every corner and condition of every row. The winner is
+the finalist of least score that meets every row and both checks, so a finalist that misses one row
+loses whatever its score. A bench result that is missing or cannot be read stops the stage, and the
+run then names no winner and exits with an error.
 
 The run writes the winner to ``runs/size/sized.toml`` and its figures to ``runs/size/winner.json``,
 both generated, and ``runs/size/report.md``. The report gives the run's settings and counts, the
