@@ -264,3 +264,32 @@ def test_hand_design_at_the_point(root, sized_path, tmp_path):
     # The first line names the sized design by the path it was given
     built = (root / "build" / "views" / "ueno_vref.spice").read_text().splitlines()[1:]
     assert (tmp_path / "views" / "ueno_vref.spice").read_text().splitlines()[1:] == built
+
+
+def test_finalist_that_lost_on_its_loop_skips_the_benches(monkeypatch, sized_path, tmp_path):
+    monkeypatch.setattr(loop, "run_points", lambda *args: [result("sf", 17.1)])
+    monkeypatch.setattr(region, "survey", lambda *args: [outcome("tt", 30.0)])
+
+    def simulate(*args):
+        raise AssertionError("the benches ran for a finalist that had lost")
+
+    monkeypatch.setattr(finalist, "simulate", simulate)
+    examination = finalist.examine(sized_path, tmp_path, point=True, jobs=1)
+    assert not examination.passed and examination.rows == ()
+    assert examination.reasons == ("the phase margin is 17.1 degrees at sf, 27 C, 1.8 V, below 45 degrees",)
+    skipped = {name for name, why in examination.left_out if why.startswith("not run")}
+    assert {"tc", "startup", "psrr"} | SAMPLED <= skipped and "area" not in skipped
+
+
+def test_finalist_that_passes_its_loop_runs_the_benches(monkeypatch, cases, sized_path, tmp_path):
+    monkeypatch.setattr(loop, "run_points", lambda *args: [result("sf", 55.7)])
+    monkeypatch.setattr(region, "survey", lambda *args: [outcome("tt", 30.0)])
+    ran = []
+
+    def simulate(*args):
+        ran.append(args)
+        return type("Done", (), {"stdout": (cases / HAND_POINT).read_text(), "stderr": "", "returncode": 0})()
+
+    monkeypatch.setattr(finalist, "simulate", simulate)
+    examination = finalist.examine(sized_path, tmp_path, point=True, jobs=1)
+    assert len(ran) == 1 and examination.passed and len(examination.rows) == 11

@@ -451,6 +451,13 @@ def report(settings, history, chosen, best, figures, held, block, space, stage_e
             rows.append((finalist.rank, f"{entry.score:.5g}", f"{entry.tc_ppm:.2f} ({entry.tc_corner})",
                          f"{entry.rl_ppm:.2f} ({entry.rl_corner})", outcome))
         lines += [markdown(rows), ""]
+        for finalist in chosen:
+            skipped = {}
+            for name, why in getattr(finalist.examination, "left_out", ()):
+                skipped.setdefault(why, []).append(name)
+            for why, names in skipped.items():
+                lines.append(f"Finalist {finalist.rank}, rows {', '.join(names)}: {why}.")
+        lines.append("")
     else:
         lines += ["No design of the run worked at every corner, so there are no finalists.", ""]
 

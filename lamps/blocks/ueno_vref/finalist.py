@@ -299,14 +299,8 @@ def examine(sized_path, folder, point=False, jobs=JOBS):
     views = folder / "views"
     path = render(sized_path, views)
 
-    # Benches
     rows, benches = plan()
     run, absent, left_out = expected(rows, benches, point)
-    done = simulate(views, folder / "signoff", point, jobs, benches)
-    (folder / "signoff.txt").write_text(done.stdout + done.stderr)
-    verdicts = read_sim(done.stdout, done.returncode, run, benches, absent)
-    printed = {verdict.name for verdict in verdicts}
-    left_out += [(name, why) for name, why in absent.items() if name not in printed]
 
     # Loop gain
     if point:
@@ -325,6 +319,19 @@ def examine(sized_path, folder, point=False, jobs=JOBS):
         region_result = region_verdict(region.survey(chosen, views, folder / "region", jobs))
     except region.RegionError as error:
         raise FinalistError(f"region: {error}") from None
+
+    # A finalist that has lost on the loop or the region skips the benches, whose transients run
+    # far longer on a loop with little or no margin and cannot change the outcome.
+    if reasons((), loop_result, region_result):
+        skipped = "not run, since the finalist lost on its loop gain or region check"
+        left_out += [(row.name, skipped) for row in run]
+        verdicts = []
+    else:
+        done = simulate(views, folder / "signoff", point, jobs, benches)
+        (folder / "signoff.txt").write_text(done.stdout + done.stderr)
+        verdicts = read_sim(done.stdout, done.returncode, run, benches, absent)
+        printed = {verdict.name for verdict in verdicts}
+        left_out += [(name, why) for name, why in absent.items() if name not in printed]
 
     return Examination(str(sized_path), point, tuple(verdicts), tuple(left_out), loop_result, region_result,
                        reasons(verdicts, loop_result, region_result))
