@@ -801,14 +801,17 @@ every row. For ``ueno_vref`` the stage is ``examine(sized_path, folder, point=Fa
 ``lamps.blocks.ueno_vref.finalist``. The block registers it as ``finalist``, so that generic code
 calls ``block.finalist(sized_path, folder, point, jobs)``.
 
-``examine`` renders the candidate's netlist from ``block.sp.j2`` into ``views/`` under the folder
-and runs ``signoff sim`` on every bench of ``signoff/ueno_vref.toml`` with ``-D views=`` that
+``examine`` renders the candidate's netlist from ``block.sp.j2`` into ``views/`` under the folder.
+It first takes the loop gain at pgate at every corner, temperature and supply, as ``make
+stability`` does, and runs the region check at its own conditions, as ``make region`` does, both
+on the candidate's netlist. These take about a minute and a half. A finalist that passes both then
+goes through ``signoff sim`` on every bench of ``signoff/ueno_vref.toml`` with ``-D views=`` that
 folder. The configuration names the schematic of the block as ``$views/ueno_vref.spice``, with
-``build/views`` as the default, so ``signoff run`` reads the same files as before. The stage then
-takes the loop gain at pgate at every corner, temperature and supply, as ``make stability`` does,
-and runs the region check at its own conditions, as ``make region`` does, both on the candidate's
-netlist. Signoff judges every row, and we read its verdict rather than judge the row again. At most
-``jobs`` cores are used at a time.
+``build/views`` as the default, so ``signoff run`` reads the same files as before. Signoff judges
+every row, and we read its verdict rather than judge the row again. A finalist that has lost on
+the loop gain or the region check skips the benches, since they cannot change the outcome and the
+transients of a loop with little or no margin run far longer. Its rows are listed as not run, with
+that reason. At most ``jobs`` cores are used at a time.
 
 .. list-table::
    :header-rows: 1

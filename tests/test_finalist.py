@@ -293,3 +293,13 @@ def test_finalist_that_passes_its_loop_runs_the_benches(monkeypatch, cases, size
     monkeypatch.setattr(finalist, "simulate", simulate)
     examination = finalist.examine(sized_path, tmp_path, point=True, jobs=1)
     assert len(ran) == 1 and examination.passed and len(examination.rows) == 11
+
+
+def test_refusals_for_the_same_reason_are_told_once():
+    refusals = [loop.Result(loop.Point(corner, -40, 2.0), refused="1 + T turns twice clockwise") for corner in ("tt", "sf")]
+    refusals.append(loop.Result(loop.Point("ff", 125, 2.0), refused="T is negative at the lowest frequency"))
+    verdict = finalist.loop_verdict([result("ss", 70.0), *refusals])
+    assert finalist.reasons([], verdict, passing_region()) == (
+        "the loop gain leaves no margin to judge at 2 points (tt, -40 C, 2 V; sf, -40 C, 2 V): 1 + T turns twice clockwise",
+        "the loop gain at ff, 125 C, 2 V leaves no margin to judge: T is negative at the lowest frequency",
+    )

@@ -276,8 +276,8 @@ def examine(block, finalists, point, jobs, folder, say=print):
     if block.finalist is None:
         raise SizeError(f"the block {block.name} has no finalist stage")
     for finalist in finalists:
-        say(f"finalist {finalist.rank}: score {finalist.entry.score:.5g}, through every bench"
-            + (" at one point" if point else ""))
+        say(f"finalist {finalist.rank}: score {finalist.entry.score:.5g}, examined"
+            + (" at one point" if point else " at every corner and condition"))
         finalist.examination = block.finalist(finalist.sized_path, Path(folder) / f"finalist{finalist.rank}", point, jobs)
         verdict = "passed" if finalist.examination.passed else "lost: " + "; ".join(finalist.examination.reasons)
         say(f"finalist {finalist.rank}: {verdict}")

@@ -229,8 +229,15 @@ def reasons(verdicts, loop_result, region_result):
     """Why a finalist loses, in words, or nothing."""
     words = [f"row {verdict.name} is missed on the schematic: {verdict.line.partition(': ')[2]}"
              for verdict in verdicts if not verdict.met]
+    grouped = {}
     for where, why in loop_result.refused:
-        words.append(f"the loop gain at {where} leaves no margin to judge: {why}")
+        grouped.setdefault(why, []).append(where)
+    for why, places in grouped.items():
+        if len(places) == 1:
+            words.append(f"the loop gain at {places[0]} leaves no margin to judge: {why}")
+        else:
+            words.append(f"the loop gain leaves no margin to judge at {len(places)} points "
+                         f"({'; '.join(places)}): {why}")
     least = loop_result.least_pm_deg
     if least is not None and least < loop.LEAST_MARGIN_DEG:
         words.append(f"the phase margin is {least:.1f} degrees at {loop_result.where}, "
