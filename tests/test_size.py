@@ -282,3 +282,12 @@ def test_fault_snaps_the_halved_width_to_the_grid():
     patch, slope = size.halved_fault("[Mn4]\nmodel = \"nfet_01v8\"\nw = 2.345\nl = 6.0\n", 0.8)
     assert "+w = 1.175\n" in patch
     assert slope == pytest.approx(1.4 * 86.17 * numpy.log(2.345 / 1.175))
+
+
+def test_rows_not_run_are_told_once_for_the_finalists_that_share_them(stub, monkeypatch, tmp_path):
+    left_out = (("area", "a figure of the layout"), ("tc", "not run, since it lost"), ("line", "not run, since it lost"))
+    code, text, _ = sized_run(monkeypatch, tmp_path, lambda *args: SimpleNamespace(
+        passed=False, reasons=["loop"], left_out=left_out))
+    assert code == 0
+    assert "Row area of finalists 1 and 2: a figure of the layout.\n" in text
+    assert "Rows tc, line of finalists 1 and 2: not run, since it lost.\n" in text

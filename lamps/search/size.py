@@ -36,6 +36,11 @@ class SizeError(ValueError):
     pass
 
 
+def say(line):
+    # Flushed, so that a piped run shows each batch as it ends
+    print(line, flush=True)
+
+
 @dataclass(frozen=True)
 class Entry:
     """One candidate as the journal keeps it: its vector, score, failure, and worst TC and RL with their corners."""
@@ -142,7 +147,7 @@ class Search:
     earlier batch by the same record as an unbroken run.
     """
 
-    def __init__(self, journal, simulate, budget, say=print):
+    def __init__(self, journal, simulate, budget, say=say):
         self.journal = journal
         self.simulate = simulate
         self.budget = budget
@@ -241,7 +246,7 @@ def header(circuit, optimiser, seed, budget, corners):
     }
 
 
-def search(circuit, optimiser, seed, budget, corners, workers, folder, say=print):
+def search(circuit, optimiser, seed, budget, corners, workers, folder, say=say):
     """The run's entries in the order simulated, and its history, resuming from the journal in folder."""
     module = compare.optimiser(optimiser)
     if not is_count(budget) or budget < 1:
@@ -271,7 +276,7 @@ def search(circuit, optimiser, seed, budget, corners, workers, folder, say=print
     return entries, history, list(dict.fromkeys(journal.commits))
 
 
-def examine(block, finalists, point, jobs, folder, say=print):
+def examine(block, finalists, point, jobs, folder, say=say):
     """Each finalist through the block's benches and checks, best first; a bench that cannot be read stops the stage."""
     if block.finalist is None:
         raise SizeError(f"the block {block.name} has no finalist stage")
@@ -293,7 +298,7 @@ def held_vector(space, circuit):
 
 
 def run(circuit, optimiser=OPTIMISER, seed=SEED, budget=BUDGET, corners=deck.CORNERS, workers=None,
-        finalists=FINALISTS, point=False, folder=FOLDER, out=OUT, say=print):
+        finalists=FINALISTS, point=False, folder=FOLDER, out=OUT, say=say):
     """A whole sizing run; 0 once the report is written, with a winner or the reason there is none."""
     circuit, folder, out = Path(circuit), Path(folder), Path(out)
     corners = deck.check_corners(corners)
@@ -451,12 +456,16 @@ def report(settings, history, chosen, best, figures, held, block, space, stage_e
             rows.append((finalist.rank, f"{entry.score:.5g}", f"{entry.tc_ppm:.2f} ({entry.tc_corner})",
                          f"{entry.rl_ppm:.2f} ({entry.rl_corner})", outcome))
         lines += [markdown(rows), ""]
+        skipped = {}
         for finalist in chosen:
-            skipped = {}
+            rows_by_reason = {}
             for name, why in getattr(finalist.examination, "left_out", ()):
-                skipped.setdefault(why, []).append(name)
-            for why, names in skipped.items():
-                lines.append(f"Finalist {finalist.rank}, rows {', '.join(names)}: {why}.")
+                rows_by_reason.setdefault(why, []).append(name)
+            for why, names in rows_by_reason.items():
+                skipped.setdefault((why, tuple(names)), []).append(str(finalist.rank))
+        for (why, names), ranks in skipped.items():
+            who = f"finalist {ranks[0]}" if len(ranks) == 1 else f"finalists {', '.join(ranks[:-1])} and {ranks[-1]}"
+            lines.append(f"{'Row' if len(names) == 1 else 'Rows'} {', '.join(names)} of {who}: {why}.")
         lines.append("")
     else:
         lines += ["No design of the run worked at every corner, so there are no finalists.", ""]
@@ -520,7 +529,7 @@ def halved_fault(text, vref, path=f"circuits/ueno_vref/{WINNER}"):
     return "\n".join(head) + "\n" + "".join(hunks), slope
 
 
-def adopt(run_folder, circuit, fault=FAULT, say=print):
+def adopt(run_folder, circuit, fault=FAULT, say=say):
     """Copy a run's winner over the block's sized design and write the fault patch against it."""
     run_folder, circuit = Path(run_folder), Path(circuit)
     winner_path, figures_path = run_folder / WINNER, run_folder / FIGURES
