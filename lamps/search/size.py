@@ -425,9 +425,10 @@ def report(settings, history, chosen, best, figures, held, block, space, stage_e
                   markdown(corner_table(block, [(name, result), ("held", held)])), ""]
         if not result.failed and not held.failed:
             terms = list(result.terms)
-            lines += ["Terms of the score at the worst corners:", "",
-                      markdown([("design", *terms, "score")]
-                               + [(label, *(f"{value.terms[term]:.4g}" for term in terms), f"{value.score:.5g}")
+            lines += ["Terms of the score at the worst corners, and the area of the model:", "",
+                      markdown([("design", *terms, "score", "area_um2")]
+                               + [(label, *(f"{value.terms[term]:.4g}" for term in terms), f"{value.score:.5g}",
+                                   f"{value.area_um2:.0f}")
                                   for label, value in ((name, result), ("held", held))]), ""]
         values = space.from_unit(shown.entry.x)
         try:
