@@ -581,6 +581,37 @@ no node of the current source lies outside the loop, and ``line_mismatch`` cover
 samples. S2, the low supply, where Ms1 has roughly a fifth of its overdrive at 1.8 V, is covered by
 ``startup_supply`` and ``zero_current_supply``, with ``dcstart`` judging every point from 1.4 V.
 
+Sizing run
+----------
+
+The first full ``make size`` sized the block with the GA at its defaults, seed 1, over 2000
+candidates at the five corners (search at commit 98b8f8e, finalist stage and ``runs/size/report.md``
+at commit 725c552). Its best design scores 0.875 against 2.208 and has a TC a third lower than the
+hand-sized design, at a little more current and area. The block keeps the hand-sized design all the
+same, since no finalist has a stable loop.
+
+============================  ================  ===================
+Figure (worst corner)         Hand-sized        Best of the run
+============================  ================  ===================
+score                         2.208             0.875
+TC                            43.77 ppm/C (sf)  27.83 ppm/C (sf)
+RL                            11.85 ppm/V (fs)  7.49 ppm/V (fs)
+supply current                0.799 uA (ff)     0.846 uA (ff)
+area of the model             9861 um2          12899 um2
+least gm/Id times UT          0.526 (ff)        0.577 (ff)
+============================  ================  ===================
+
+The five finalists all lose on the loop gain at pgate. Three have a least phase margin of 17.1,
+14.5 and 7.5 degrees at sf, -40 C and 2.0 V, and two have a closed loop with right-half-plane poles
+at 14 and 23 of the 45 points, so their operating points are not stable. The report gives each
+reason. The fitness holds no loop gain, and the search widened the mirrors (Wp of 15.4 against 8 um)
+and the amplifier load, which loads pgate, and made the nulling device Mz wider and longer (1.61 by
+7.86 against 0.42 by 3 um). A loop-gain run at sf, -40 C and 2.0 V on the designs of rank 10, 20,
+50, 100, 200, 400, 800, 1200, 1600 and 1900 of the same journal, with a script that was not kept,
+found six unstable, three at 2.3 to 15.4 degrees and the last, of score 32.7, at 54.2 degrees. The search has therefore spent its budget
+among designs whose loop cannot be signed off, and a winner needs the loop gain in the fitness. The
+row ``lamps:size:winner`` of ``signoff/pending`` holds this open.
+
 History of the design
 ---------------------
 
