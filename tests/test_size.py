@@ -291,3 +291,13 @@ def test_rows_not_run_are_told_once_for_the_finalists_that_share_them(stub, monk
     assert code == 0
     assert "Row area of finalists 1 and 2: a figure of the layout.\n" in text
     assert "Rows tc, line of finalists 1 and 2: not run, since it lost.\n" in text
+
+
+def test_report_names_the_commit_read_before_the_outputs_were_cleared(stub, monkeypatch, tmp_path):
+    committed = tmp_path / "out" / size.REPORT
+    committed.parent.mkdir()
+    committed.write_text("an earlier report under version control")
+    monkeypatch.setattr(size, "commit", lambda: "abc1234" if committed.exists() else "abc1234+changes")
+    _, text, _ = sized_run(monkeypatch, tmp_path, lambda *args: SimpleNamespace(passed=True, reasons=[]))
+    assert "written at commit abc1234. " in text
+    assert (tmp_path / "out" / size.WINNER).read_text().split("\n", 1)[0].endswith("commit abc1234")
