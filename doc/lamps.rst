@@ -1059,3 +1059,44 @@ current lies outside its window are now simulated in full, which accounts for mu
 
 TPE's own work grows with the trials that its model holds. A run of 4000 trials at n = 10 took
 128 s of CPU at commit 397edc0, 32 ms a trial and about 3 % of a simulation.
+
+CI and budgets
+--------------
+
+``.ci/run`` installs what it uses and runs ``make test``. It must end within 60 minutes on 2
+cores. The times below are from ``.ci/run`` on a clean clone of commit 3293d34, with an empty HOME,
+only PATH and PDK_ROOT set, and the process held to 2 cores of a machine whose other cores ran a
+sizing run. It ended with exit code 0 after 44.2 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Budget on 2 cores
+     - Time on 2 cores
+   * - install and virtual environment
+     - 5 min
+     - 0.7 min
+   * - pytest
+     - 6 min
+     - 10.4 min
+   * - netlists and layouts
+     - 3 min
+     - under 0.1 min
+   * - ``make stability`` and ``make region``
+     - 4 min
+     - 1.9 and 0.6 min
+   * - ``make size-short``, its finalist at one point a bench
+     - 5 min
+     - 1.8 min
+   * - signoff ueno_vref
+     - 15 min
+     - 21.5 min
+   * - signoff ueno_vref_crossing
+     - 6 min
+     - 7.3 min
+
+pytest, the spec run of ``ueno_vref`` and the crossing configuration are over their lines. The
+short sizing run's one finalist lost on its phase margin of 35.3 degrees at the one point, and
+its report said so.
+
