@@ -301,9 +301,9 @@ without the work behind it. Each is mended with a test that fails on the code be
 Optimisers and budgets
 ----------------------
 
-R22 and R25 are answered by the optimisers and the graded core current, and R26 in part. The
-budget of ``make size``, of its finalists and of the study in CI belongs with those parts, which
-are not built yet.
+R22 and R25 are answered by the optimisers and the graded core current, and R26 in part. In CI,
+``make size`` runs short, with one finalist at one point, and the CI table of ``doc/lamps.rst``
+gives its time on 2 cores. The study in CI is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +340,8 @@ are not built yet.
      - The tests run the peers at n = 10 on the sphere and Ackley, and ``make known-minima`` runs
        the whole grid outside CI.
      - ``tests/test_known_minima_grid.py`` holds the rest, collected only with ``--grid``.
+       ``make size-short`` took 1.8 minutes of a 44.2 minute ``.ci/run`` on 2 cores at commit
+       3293d34, in which pytest and both signoff runs were over their lines.
 
 Design space
 ------------
