@@ -6,8 +6,8 @@ Design
 
 LAMPS sizes a block by searching its design space with a metaheuristic, and every candidate that
 the search draws is scored by one fitness function. This note describes that function as it is
-built for ``ueno_vref``, and the three optimisers of our own. The peers from pymoo and optuna, the
-surrogate and the study are not written yet.
+built for ``ueno_vref``, the optimisers of our own and the peers from pymoo and optuna, the sizing
+run with its finalists, and the budgets of CI. The study is not written yet.
 
 The package has one part for each step of that flow, and a part for each block.
 
@@ -26,7 +26,9 @@ The package has one part for each step of that flow, and a part for each block.
      - the workers (``pool``), the fitness configuration (``config``), the score (``score``), the
        block registry (``block``), the report of ``lamps score`` and the session benchmark
    * - ``lamps.search``
-     - the run interface (``run``), the GA, SA and PSO, and the optimiser benchmark
+     - the run interface (``run``), the GA, SA, PSO and PSO with a surrogate, the peers
+       (``peers``), the optimiser benchmark, the comparison (``compare``) and the sizing run
+       (``size``)
    * - ``lamps.blocks.ueno_vref``
      - the figures of the reference from the session's prints, its loop-gain and region checks, and
        its finalist stage (``finalist``)
@@ -36,9 +38,8 @@ The package has one part for each step of that flow, and a part for each block.
 No generic package imports a block. A block registers itself with ``lamps.fitness.block`` when
 ``lamps.blocks`` is imported, giving its figure reader, the variables of its fitness templates, the
 columns of its corner table and, where it has one, its finalist stage, and the fitness finds it by
-the name of its folder under
-``circuits/``. ``tests/test_packages.py`` reads the imports of every generic module and fails on
-one that reaches ``lamps.blocks``.
+the name of its folder under ``circuits/``. ``tests/test_packages.py`` reads the imports of every
+generic module and fails on one that reaches ``lamps.blocks``.
 
 A candidate is a vector x in [0, 1]^n, one entry for each variable of
 ``circuits/ueno_vref/space.toml``. ``lamps.design.space`` maps it to sizes: lengths and widths go to the
