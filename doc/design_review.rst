@@ -60,8 +60,9 @@ covers the finding, or says that the part is not built yet.
        useless.
      - medium
      - TC and RL enter as ratios to their targets, and failures get a finite score graded by stage.
-     - ``tests/test_metrics.py`` keeps the score positive and finite on a perfect and a failed
-       candidate and grades failures by stage. The study and the surrogate are not built yet.
+     - ``tests/test_score.py`` keeps the score positive and finite on a perfect and a failed
+       candidate and grades failures by stage. The surrogate trains on ln(score)
+       (``tests/test_surrogate.py``). The study is not built yet.
    * - R7
      - The fitness sweeps the supply at 27 C only, while the line row holds at -40, 27 and 125 C.
      - medium
