@@ -475,7 +475,9 @@ run.
      - 490.4
 
 The kept sessions took 1.119 times the CPU of their analyses alone, against a target of at most
-1.25, and 1.126 times with the 1.1 s that the workers spent writing decks. The 250 loads took
+1.25, and 1.126 times with the 1.1 s that the workers spent writing decks. The row
+``lamps:fitness:score`` stays in ``signoff/pending`` all the same, for the loop gain that the
+fitness lacks (see Sizing run). The 250 loads took
 0.065 s each in 18 sessions, 13 of them started after a candidate had failed in the one before.
 7 of the 50 candidates failed, the two routes judged every corner alike, and the figures of the
 kept sessions equalled those of the fresh runs at all five corners, a largest relative difference

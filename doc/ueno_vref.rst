@@ -601,16 +601,16 @@ area of the model             9861 um2          12899 um2
 least gm/Id times UT          0.526 (ff)        0.577 (ff)
 ============================  ================  ===================
 
-The five finalists all lose on the loop gain at pgate. Three have a least phase margin of 17.1,
-14.5 and 7.5 degrees at sf, -40 C and 2.0 V, and two have a closed loop with right-half-plane poles
-at 14 and 23 of the 45 points, so their operating points are not stable. The report gives each
-reason. The fitness holds no loop gain, and the search widened the mirrors (Wp of 15.4 against 8 um)
-and the amplifier load, which loads pgate, and made the nulling device Mz wider and longer (1.61 by
-7.86 against 0.42 by 3 um). A loop-gain run at sf, -40 C and 2.0 V on the designs of rank 10, 20,
-50, 100, 200, 400, 800, 1200, 1600 and 1900 of the same journal, with a script that was not kept,
-found six unstable, three at 2.3 to 15.4 degrees and the last, of score 32.7, at 54.2 degrees. The search has therefore spent its budget
-among designs whose loop cannot be signed off, and a winner needs the loop gain in the fitness. The
-row ``lamps:size:winner`` of ``signoff/pending`` holds this open.
+The five finalists all lose on the loop gain at pgate. Three have a least phase margin of 17.1, 14.5
+and 7.5 degrees at sf, -40 C and 2.0 V, and two have a closed loop with right-half-plane poles at 14
+and 23 of the 45 points, so their operating points are not stable. The report gives each reason. The
+fitness holds no loop gain, and the search widened the mirrors (Wp of 15.4 against 8 um) and the
+amplifier load, which loads pgate, and made the nulling device Mz wider and longer (1.61 by 7.86
+against 0.42 by 3 um). A loop-gain run at sf, -40 C and 2.0 V on the designs of rank 10, 20, 50,
+100, 200, 400, 800, 1200, 1600 and 1900 of the same journal, with a script that was not kept, found
+six unstable, three at 2.3 to 15.4 degrees and the last, of score 32.7, at 54.2 degrees. The search
+has therefore spent its budget among designs whose loop cannot be signed off, and a winner needs the
+loop gain in the fitness. The row ``lamps:fitness:score`` of ``signoff/pending`` holds this open.
 
 History of the design
 ---------------------
