@@ -791,7 +791,7 @@ the hand-sized design. There is no winner, since every finalist loses on its loo
 minutes, since no finalist reached the benches.
 
 ``make test`` runs a short sizing run, ``make size-short``, of 200 candidates at tt with its one
-finalist through every bench at tt, 27 C and 1.8 V without mismatch samples, and checks that the
+finalist through the checks and every bench at tt, 27 C and 1.8 V without mismatch samples, and checks that the
 report names a winner or says why there is none. A finalist through every condition is a second
 spec run, which CI has no room for.
 

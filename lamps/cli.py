@@ -76,7 +76,7 @@ def main(argv=None):
     side.add_argument("--circuit", default=CIRCUIT)
     side.add_argument("--folder", default=str(compare.FOLDER))
 
-    sizing = commands.add_parser("size", help="size a block at every corner, then its finalists through every bench")
+    sizing = commands.add_parser("size", help="size a block at every corner, then its finalists through the checks and benches")
     sizing.add_argument("--optimiser", default=size.OPTIMISER, choices=list(compare.OPTIMISERS))
     sizing.add_argument("--budget", type=int, default=size.BUDGET, help="candidates of the search")
     sizing.add_argument("--seed", type=int, default=size.SEED)

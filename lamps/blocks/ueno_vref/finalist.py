@@ -1,4 +1,4 @@
-"""A finalist of a sizing run through every bench of the sign-off, the loop gain and the region check."""
+"""A finalist of a sizing run through the loop gain, the region check and every bench of the sign-off."""
 
 import re
 import subprocess
@@ -291,7 +291,7 @@ def simulate(views, out, point, jobs, benches):
 
 
 def examine(sized_path, folder, point=False, jobs=JOBS):
-    """A sized design through every bench, the loop gain and the region check, in folder.
+    """A sized design through the loop gain, the region check and, if it passes both, every bench, in folder.
 
     With point, everything runs at tt, 27 C and 1.8 V without mismatch samples; without it,
     at every corner and condition of each row, samples included, with the loop gain at every

@@ -13,7 +13,7 @@ On a fresh machine two commands set up and run everything:
     make size
     make test
 
-`make size` is the main job. It makes the virtual environment, builds the netlists and sizes `ueno_vref` over its design space `circuits/ueno_vref/space.toml` with the GA at all five corners, 2000 candidates with one worker a core, printing a line a batch. It then runs the best five distinct designs through every bench of `signoff/ueno_vref.toml` on the schematic and through the loop-gain and region checks, and writes the best that meets every row to `runs/size/sized.toml` with its report `runs/size/report.md`. A run that is stopped continues from its last batch in `build/size` when started again. `make adopt` copies the winner over `circuits/ueno_vref/sized.toml`, writes the views and the patch of the fault `mn4_w_halved` against it.
+`make size` is the main job. It makes the virtual environment, builds the netlists and sizes `ueno_vref` over its design space `circuits/ueno_vref/space.toml` with the GA at all five corners, 2000 candidates with one worker a core, printing a line a batch. It then runs the best five distinct designs through the loop-gain and region checks and, where they pass both, through every bench of `signoff/ueno_vref.toml` on the schematic, and writes the best that meets every row to `runs/size/sized.toml` with its report `runs/size/report.md`. A run that is stopped continues from its last batch in `build/size` when started again. `make adopt` copies the winner over `circuits/ueno_vref/sized.toml`, writes the views and the patch of the fault `mn4_w_halved` against it.
 
 `make test` is the test command. It runs pytest, the loop-gain and saturation checks of the reference and a short sizing run (200 candidates at tt, its finalist at tt, 27 C and 1.8 V), builds the layouts from source, prints `signoff/pending`, runs `signoff run signoff/ueno_vref.toml` whole, and then `signoff run signoff/ueno_vref_crossing.toml`, the start-up of the reference with its resistors and capacitors at their high and low corners.
 
@@ -31,7 +31,7 @@ It prints the figures of each corner, the worst corner of each figure, the terms
 | `make views` | copies the built netlists over the committed views in `views/` |
 | `make stability` | the loop gain of the reference at `pgate` by Tian's method at every corner, temperature and supply; fails below 45 degrees of phase margin |
 | `make region` | the saturation margin of every device at 1.4 V at every corner and on mismatch samples, through `signoff sim`; fails where a device falls below vdsat |
-| `make size` | the sizing run of `ueno_vref` at every corner, its finalists through every bench, and the winner with its report in `runs/size` |
+| `make size` | the sizing run of `ueno_vref` at every corner, its finalists through the checks and benches, and the winner with its report in `runs/size` |
 | `make size-short` | the short sizing run of CI, in `build/size-short` |
 | `make adopt` | the winner of `runs/size` over the sized design, with its views and the patch of `mn4_w_halved` |
 | `make score` | `lamps score` on the sized design |
