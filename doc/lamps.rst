@@ -782,7 +782,7 @@ calculation, n (k/q) ln(W/W') with n = 1.4, and the box TC that slope gives on a
 refuses a run folder without a winner. Adopting a design is a commit of its own.
 
 The first full run searched at commit 98b8f8e with five workers, one a corner, on a machine of
-eight cores shared with other jobs, and ran its finalists at commit 55e40a7 with six. The search
+eight cores shared with other jobs, and ran its finalists at commit c28154d with eight. The search
 took 24 minutes, 0.72 s of wall time a candidate at five corners, and 26 of its 2000 candidates
 failed. Its best score fell from 1.148
 after the first batch to 0.875, with a worst-corner TC of 27.8 ppm/C at sf against 43.8 ppm/C of

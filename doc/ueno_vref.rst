@@ -586,7 +586,7 @@ Sizing run
 
 The first full ``make size`` sized the block with the GA at its defaults, seed 1, over 2000
 candidates at the five corners (search at commit 98b8f8e, finalist stage and ``runs/size/report.md``
-at commit 55e40a7). Its best design scores 0.875 against 2.208 and has a TC a third lower than the
+at commit c28154d). Its best design scores 0.875 against 2.208 and has a TC a third lower than the
 hand-sized design, at a little more current and area. The block keeps the hand-sized design all the
 same, since no finalist has a stable loop.
 
