@@ -781,14 +781,13 @@ literal width of Mn4. Its first lines give the slope that the fault adds to VREF
 calculation, n (k/q) ln(W/W') with n = 1.4, and the box TC that slope gives on a flat VREF. It
 refuses a run folder without a winner. Adopting a design is a commit of its own.
 
-The first full run searched at commit 98b8f8e with five workers, one a corner, on a machine of
-eight cores shared with other jobs, and ran its finalists at commit c28154d with eight. The search
-took 24 minutes, 0.72 s of wall time a candidate at five corners, and 26 of its 2000 candidates
-failed. Its best score fell from 1.148
-after the first batch to 0.875, with a worst-corner TC of 27.8 ppm/C at sf against 43.8 ppm/C of
-the hand-sized design. There is no winner, since every finalist loses on its loop gain, and
-``doc/ueno_vref.rst`` gives the comparison and the reason. The finalist stage took about five
-minutes, since no finalist reached the benches.
+The first full run searched at commit 98b8f8e with five workers, one a corner, on a machine of eight
+cores shared with other jobs, and ran its finalists at commit c28154d with eight. The search took 24
+minutes, 0.72 s of wall time a candidate at five corners, and 26 of its 2000 candidates failed. Its
+best score fell from 1.148 after the first batch to 0.875, with a worst-corner TC of 27.8 ppm/C at
+sf against 43.8 ppm/C of the hand-sized design. There is no winner, since every finalist loses on
+its loop gain, and ``doc/ueno_vref.rst`` gives the comparison and the reason. The finalist stage
+took about three minutes, since no finalist reached the benches.
 
 ``make test`` runs a short sizing run, ``make size-short``, of 200 candidates at tt with its one
 finalist through the checks and every bench at tt, 27 C and 1.8 V without mismatch samples, and checks that the
